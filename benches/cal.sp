@@ -1,0 +1,83 @@
+cal: whole receiver calibration at reset, LO held, antenna idle
+* ==========================================================================
+* cal.sp
+* Start-up offset calibration with the LO held
+* ==========================================================================
+
+.include ../circuits/receiver.sp
+
+* stimulus
+.param trelease = 100n       ; RSTN rises here, as the control block assumes
+.param tperiod  = 20n        ; 50 MHz CALCLK
+
+vcc     vcc    0 {vdd}
+vdl     vddl   0 {vddl}
+vlohold lohold 0 {vddl}
+
+* clock pins idle through their 50 ohm source
+rclkp   clkp   0 50
+rclkn   clkn   0 50
+
+* antenna idle
+rsource rf     0 50
+
+vcalclk calclk_s 0 pulse(0 {vddl} {tperiod/2} 200p 200p {tperiod/2-200p} {tperiod})
+rcalclk calclk_s calclk 50
+vrstn   rstn_s   0 pwl(0 0 {trelease} 0 {trelease+200p} {vddl})
+rrstn   rstn_s   rstn 50
+
+xdut rf clkp clkn lohold ip in qp qn calclk rstn caldone vcc vddl 0 receiver
+
+* loads
+cl_ip   ip      0 0.5p
+cl_in   in      0 0.5p
+cl_qp   qp      0 0.5p
+cl_qn   qn      0 0.5p
+cl_done caldone 0 10f
+
+.save v(ip) v(in) v(qp) v(qn) v(caldone) v(rstn)
+.save v(xdut.m) v(xdut.mb) v(xdut.s) v(xdut.sb)
+
+.control
+set num_threads=1
+tran 100p 560n 0 200p
+
+* offsets before and after the search
+let offset_i = v(ip) - v(in)
+let offset_q = v(qp) - v(qn)
+meas tran untrimmed_i avg offset_i from=80n to=100n
+meas tran untrimmed_q avg offset_q from=80n to=100n
+meas tran residual_i  avg offset_i from=520n to=560n
+meas tran residual_q  avg offset_q from=520n to=560n
+let pair = vector(2)
+let pair[0] = abs(untrimmed_i)
+let pair[1] = abs(untrimmed_q)
+let untrimmed_mv = 1000 * vecmax(pair)
+let pair[0] = abs(residual_i)
+let pair[1] = abs(residual_q)
+let residual_mv = 1000 * vecmax(pair)
+
+* search time
+meas tran tdone when v(caldone)=0.5 rise=1
+let done_us = (tdone - 100e-9) * 1e6
+
+* LO edges after the operating point, which must stay 0
+let dm = v(xdut.m) - v(xdut.mb)
+let ds = v(xdut.s) - v(xdut.sb)
+let count = length(dm)
+let k = 1
+let lo_toggles = 0
+while k < count
+  if dm[k] * dm[k-1] < 0
+    let lo_toggles = lo_toggles + 1
+  end
+  if ds[k] * ds[k-1] < 0
+    let lo_toggles = lo_toggles + 1
+  end
+  let k = k + 1
+end
+
+print untrimmed_mv residual_mv done_us lo_toggles
+.endc
+
+.end

@@ -1,0 +1,139 @@
+.. ==========================================================================
+.. design_review.rst
+.. Review findings of the receiver plan and their cover
+.. ==========================================================================
+
+==================================
+divqn design review findings
+==================================
+
+1. Scope
+========
+
+The plan was reviewed against the specification by working concrete cases through it at the worst
+corner, with real loads. Each finding below states the failing case, its severity, the fix taken
+into the design and the test or run that covers it. Where the covering run belongs to a later
+delivery step, it is marked as not yet run. No limit of the specification was eased.
+
+2. Findings on the plan
+=======================
+
+The findings DR1 to DR11 are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR1
+     - A pair driven through an emitter follower has 2 V_BE across its OFF device (1.72 V at tt,
+       1.86 V at -40 C), and the DAC switches see about 2 V.
+     - Blocks the specification
+     - Pairs returning to VCC take CML levels from collectors or are cascoded. The lo_buffer pair
+       and the DAC outputs are cascoded with bases that track VCC. 1.3 V static budget.
+     - vce_max and vce_max_blocker at every corner; V_CE tables in the design notes
+   * - DR2
+     - The AC-coupled clock cannot be held static. With CK equal to CKB both latches are half
+       transparent and the divider rings, so a static-LO run needs picosecond steps for 0.4 us.
+     - Blocks the specification
+     - LOHOLD unbalances the lo_buffer input by at least 0.3 V after the coupling capacitors.
+     - cal bench, which prints lo_toggles (must be 0) and records its CPU time
+   * - DR3
+     - The static-LO offset is not the running offset. A code found with the LO static leaves 30 to
+       90 mV once the LO runs.
+     - Blocks the specification
+     - The product calibrates with the clock running. The model adds the offset of an LO-running
+       bench for each mismatch sample, and its SAR acts on the sum. DAC range plus or minus 200 mV.
+     - offset_i and offset_q through model_mc with the untrimmed rows (not yet run, model pending)
+   * - DR4
+     - The symmetric schematic has no offset, so any DAC of the right polarity passes.
+     - Costs a row
+     - Three fixed mismatch seeds at every corner, with the untrimmed offset printed beside the
+       residual.
+     - calibration row (cal bench, samples = 3)
+   * - DR5
+     - The S11 budget left out the baseband reactance at +100 MHz, harmonic loss, overlap and the
+       coupling capacitor. With 2 pF coupling and 300 fF at the port S11 is -6.2 dB.
+     - Costs a row
+     - Port shunt 150 fF with tail and wiring, coupling 5 pF or more, baseband pole 400 MHz or above.
+     - s11 row at every corner (schematic now, extracted core later)
+   * - DR6
+     - The port shows 13 to 21 ohm at 9 GHz, so each baseband node carries 70 to 100 mV at 1 GHz under
+       the -5 dBm blocker and an undegenerated bba compresses.
+     - Costs a row
+     - bba gain 12 dB, feedback pole 300 to 400 MHz, degenerated input pair with 200 mV
+       differential compression at 1 GHz.
+     - blocker_loss at every corner; lo8g prints the bba swing at 1 GHz
+   * - DR7
+     - Four RF runs at three corners, a whole-receiver run per model_mc sample and the faults came
+       to about 265 CPU minutes against 240.
+     - Blocks CI
+     - 5 ns settle and one 10 ns window per RF run; model_mc on block runs; one short analog row.
+     - CI wall time and each bench's CPU time in the README and the design notes
+   * - DR8
+     - C_LO is open at DC, so at any operating point all four quad devices conduct. RF gain is zero
+       in .ac and .noise, and the bba sees about 30 ohm.
+     - Minor for nf, hides bba_pm rows
+     - The noise bench lifts one base with a source in series with its R_FB, once per phase.
+       bba_loop reports the worse of the static-LO source and one path on.
+     - nf (stretch), bba_pm_dm, bba_pm_cm
+   * - DR9
+     - The resistor-referenced 12 mA tail falls to about 9.4 mA at slow_cold, and a 0 dBm blocker
+       then cuts the ON device off.
+     - Minor
+     - 12 mA kept for the binding row; the 0 dBm row stays a stretch figure.
+     - blocker_loss at slow_cold; blocker_0dbm (not yet run, model pending)
+   * - DR10
+     - With one 10% instance per DAC bit the 30-sample 3 sigma residual has a median near 10 mV.
+     - Costs a row
+     - Weights from rppd degeneration of 0.4 V or more, or from unit cells.
+     - offset_i and offset_q with DAC steps from transistor benches (not yet run, model pending)
+   * - DR11
+     - Four follower sinks swinging about 70 fF by 0.6 V in 10 ps need about 28 mA, not 20 mA.
+     - Minor
+     - Retimer budget 28 mA, total 228 mW.
+     - power row at tt
+
+3. Findings of the second review
+================================
+
+Three further cases were found by reading the plan. Each was checked with the shortest run that
+shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR12
+     - With the LO running at 5 GHz the 25% tail windows leave about 66 mV of LO ripple at the bba
+       output. The latch samples it at every strobe, and with CALCLK locked to the LO every strobe
+       sees the same phase, so the search trims to the ripple instead of to zero.
+     - Costs a row
+     - A 40 MHz RC low-pass ahead of each comparator preamplifier, with the strobe 30 ns after each
+       trial code. The model is to add the sampled ripple from a 5 GHz LO-running bench to its
+       decisions.
+     - cal_ripple row of the project (ripple5g bench); model part pending
+   * - DR13
+     - The LO-running offset bench of the plan holds only mixer and bba, so the window-width error
+       from retimer mismatch (about 0.5 ps at 1 sigma, 170 mV at 3 sigma at the output) is missed
+       and real parts can run out of DAC range.
+     - Costs a row
+     - The LO-running offset bench must hold lo_buffer, divider and retimer with mismatch. The DAC
+       range is set from its result, and the model's SAR clips at that range.
+     - model_mc (not yet built, pending)
+   * - DR14
+     - The trim holds only at the LO frequency used at reset. The window-width offset scales with
+       the LO frequency, so codes found at 5 GHz leave about 29 mV at 10 GHz.
+     - Minor, a usage rule
+     - The port table and the datasheet state that RSTN must be pulsed, with the antenna port idle
+       and the new clock settled, after every change of LO frequency.
+     - README port table (read, no run)

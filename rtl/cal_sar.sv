@@ -1,0 +1,48 @@
+// ==========================================================================
+// cal_sar.sv
+// Start-up offset search for the I and Q trim DACs
+// ==========================================================================
+
+`timescale 1ns / 1ps
+
+module cal_sar (
+    input  logic [3:0]  in_vec,
+    output logic [16:0] out_vec
+);
+
+    localparam logic [7:0] MID = 8'b1000_0000;
+
+    logic       clk, rstn, comp_i, comp_q;
+    logic [7:0] code_i, code_q;
+    logic [7:0] trial;
+    logic       strobe;
+    logic       done;
+
+    assign {comp_q, comp_i, rstn, clk} = in_vec;
+    assign out_vec = {done, code_q, code_i};
+
+    // search
+    // The trial bit is applied at one rising edge; the comparator is strobed
+    // at the falling edge of the next cycle, so its decision is taken at the
+    // rising edge after that.
+    always_ff @(posedge clk or negedge rstn) begin
+        if (!rstn) begin
+            code_i <= MID;
+            code_q <= MID;
+            trial  <= MID;
+            strobe <= 1'b0;
+            done   <= 1'b0;
+        end else if (!done) begin
+            strobe <= !strobe;
+            if (strobe) begin
+                if (comp_i) code_i <= (code_i & ~trial) | (trial >> 1);
+                else        code_i <= code_i | (trial >> 1);
+                if (comp_q) code_q <= (code_q & ~trial) | (trial >> 1);
+                else        code_q <= code_q | (trial >> 1);
+                trial <= trial >> 1;
+                if (trial == 8'b0000_0001) done <= 1'b1;
+            end
+        end
+    end
+
+endmodule
