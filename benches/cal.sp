@@ -7,7 +7,7 @@ cal: whole receiver calibration at reset, LO held, antenna idle
 .include ../circuits/receiver.sp
 
 * stimulus
-.param trelease = 100n       ; RSTN rises here, as the control block assumes
+.param trelease = 40n        ; RSTN rises here, as the control block assumes
 .param tperiod  = 20n        ; 50 MHz CALCLK
 
 vcc     vcc    0 {vdd}
@@ -28,6 +28,13 @@ rrstn   rstn_s   rstn 50
 
 xdut rf clkp clkn lohold ip in qp qn calclk rstn caldone vcc vddl 0 receiver
 
+* The held divider is bistable, and a symmetric start leaves the operating
+* point on its unstable balance, so .ic starts it in one stable state.
+.ic v(xdut.m)=2.9 v(xdut.mb)=2.5 v(xdut.s)=2.5 v(xdut.sb)=2.9
+
+* KLU runs the whole receiver about half again as fast as the default solver
+.option klu
+
 * loads
 cl_ip   ip      0 0.5p
 cl_in   in      0 0.5p
@@ -40,15 +47,15 @@ cl_done caldone 0 10f
 
 .control
 set num_threads=1
-tran 100p 560n 0 200p
+tran 100p 420n 0 1n
 
 * offsets before and after the search
 let offset_i = v(ip) - v(in)
 let offset_q = v(qp) - v(qn)
-meas tran untrimmed_i avg offset_i from=80n to=100n
-meas tran untrimmed_q avg offset_q from=80n to=100n
-meas tran residual_i  avg offset_i from=520n to=560n
-meas tran residual_q  avg offset_q from=520n to=560n
+meas tran untrimmed_i avg offset_i from=20n to=40n
+meas tran untrimmed_q avg offset_q from=20n to=40n
+meas tran residual_i  avg offset_i from=390n to=420n
+meas tran residual_q  avg offset_q from=390n to=420n
 let pair = vector(2)
 let pair[0] = abs(untrimmed_i)
 let pair[1] = abs(untrimmed_q)
@@ -59,7 +66,7 @@ let residual_mv = 1000 * vecmax(pair)
 
 * search time
 meas tran tdone when v(caldone)=0.5 rise=1
-let done_us = (tdone - 100e-9) * 1e6
+let done_us = (tdone - 40e-9) * 1e6
 
 * LO edges after the operating point, which must stay 0
 let dm = v(xdut.m) - v(xdut.mb)

@@ -14,6 +14,10 @@ noise: DSB noise figure estimate with one mixer path frozen on at a time
 * feedback resistor, .noise gives that state's noise factor at 100 MHz, and
 * each state lasts a quarter of the LO period, so the estimate is the mean of
 * the four noise factors. It is an estimate, not a periodic noise result.
+* Frozen, the ON path would carry the whole tail through its load and drive
+* the bba out of its range, so noiseless DC sources move three quarters of the
+* tail out of the ON load and a quarter into each other load, as the running
+* LO averages them. The tail current is read from a first operating point.
 .param lift0   = 0.35
 .param lift90  = 0
 .param lift180 = 0
@@ -31,7 +35,9 @@ rdrv180 p180 drive 20
 rdrv270 p270 drive 20
 
 * quad, built from the mixer's own parts with one lift source per path
-xinput   rf   emit 0 mixer_input
+* At 100 MHz the 5 pF coupling capacitor would block the source, although at
+* the RF it is transparent, so a bench capacitor of 1 F stands in for it.
+cblock   rf   emit 1
 xpath0   p0   bip base0 emit vcc 0 mixer_path
 xpath90  p90  bqp base1 emit vcc 0 mixer_path
 xpath180 p180 bin base2 emit vcc 0 mixer_path
@@ -44,7 +50,15 @@ vlift0   base0 lift0n   {lift0}
 vlift90  base1 lift90n  {lift90}
 vlift180 base2 lift180n {lift180}
 vlift270 base3 lift270n {lift270}
-xtail    emit vcc 0 mixer_tail
+vtail    emit emit_tail 0
+xtail    emit_tail vcc 0 mixer_tail
+
+* running-average DC at the baseband nodes
+.param itail = 0
+idc0     vcc bip dc {(lift0   > 0 ? 0.75 : -0.25) * itail}
+idc90    vcc bqp dc {(lift90  > 0 ? 0.75 : -0.25) * itail}
+idc180   vcc bin dc {(lift180 > 0 ? 0.75 : -0.25) * itail}
+idc270   vcc bqn dc {(lift270 > 0 ? 0.75 : -0.25) * itail}
 
 * baseband
 xbba_i   bip bin ip in sip sin vcc 0 bba
@@ -68,26 +82,30 @@ set num_threads=1
 let kt4r = 4 * 1.380649e-23 * 290 * 50
 let factor = vector(4)
 
+op
+let itail_op = i(vtail)
+alterparam itail = $&itail_op
+reset
 noise v(ip,in) vsource lin 1 100meg 100meg
-let factor[0] = inoise_spectrum[0]^2 / kt4r
+let factor[0] = inoise_spectrum^2 / kt4r
 
 alterparam lift0 = 0
 alterparam lift90 = 0.35
 reset
 noise v(qp,qn) vsource lin 1 100meg 100meg
-let factor[1] = inoise_spectrum[0]^2 / kt4r
+let factor[1] = inoise_spectrum^2 / kt4r
 
 alterparam lift90 = 0
 alterparam lift180 = 0.35
 reset
 noise v(ip,in) vsource lin 1 100meg 100meg
-let factor[2] = inoise_spectrum[0]^2 / kt4r
+let factor[2] = inoise_spectrum^2 / kt4r
 
 alterparam lift180 = 0
 alterparam lift270 = 0.35
 reset
 noise v(qp,qn) vsource lin 1 100meg 100meg
-let factor[3] = inoise_spectrum[0]^2 / kt4r
+let factor[3] = inoise_spectrum^2 / kt4r
 
 let nf_dsb_db = 10 * log10(mean(factor))
 print nf_dsb_db

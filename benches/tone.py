@@ -16,6 +16,7 @@ TONE_DBM = -40.0
 OFFSET_HZ = 100e6
 SETTLE_S = 5e-9
 WINDOW_S = 10e-9
+BLOCKER_ON_S = 15e-9
 SMALL_V = 1e-3
 
 BENCHES = {
@@ -167,7 +168,7 @@ def figures(bench, folder):
         found["power_mw"] = power_mw(waves)
     if bench == "lo8g":
         found["s11_db"] = s11_db(waves, flo + OFFSET_HZ)
-        blocked = window(read_waves(folder / "blocker.dat"))
+        blocked = window(whole, BLOCKER_ON_S + SETTLE_S)
         i_blocked, _ = baseband(blocked)
         found["gain_blocker_db"] = gain_db(i_blocked)
         found["gain_loss_db"] = found["gain_db"] - found["gain_blocker_db"]

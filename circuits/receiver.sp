@@ -56,8 +56,10 @@ cw_sqn     sqn  vss 20f
 * --------------------------------------------------------------------------
 
 * The search runs in Icarus through d_cosim. Its vectors are listed MSB first,
-* because d_cosim maps the first node to the top bit.
-.model sar_bridge_in  adc_bridge(in_low={0.4*vddl} in_high={0.6*vddl} rise_delay=20p fall_delay=20p)
+* because d_cosim maps the first node to the top bit. The input bridge has a
+* single threshold, since a band between in_low and in_high makes every clock
+* edge pass through x, which Verilog counts as a second rising edge.
+.model sar_bridge_in  adc_bridge(in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=20p fall_delay=20p)
 .model sar_bridge_out dac_bridge(out_low=0 out_high={vddl} out_undef={0.5*vddl} t_rise=50p t_fall=50p input_load=1e-15)
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"]
 
@@ -67,9 +69,9 @@ asar        [dcomp_q dcomp_i drstn dcalclk]
 abridge_out [ddone dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 di7 di6 di5 di4 di3 di2 di1 di0]
 +           [adone aq7 aq6 aq5 aq4 aq3 aq2 aq1 aq0 ai7 ai6 ai5 ai4 ai3 ai2 ai1 ai0] sar_bridge_out
 
-* code and done drivers
+* code and done drivers, the MSBs inverted back
 xbuf_done caldone adone vddl vss sg13g2_buf_1
-xbuf_i7   ci7 ai7 vddl vss sg13g2_buf_1
+xinv_i7   ci7 ai7 vddl vss sg13g2_inv_1
 xbuf_i6   ci6 ai6 vddl vss sg13g2_buf_1
 xbuf_i5   ci5 ai5 vddl vss sg13g2_buf_1
 xbuf_i4   ci4 ai4 vddl vss sg13g2_buf_1
@@ -77,7 +79,7 @@ xbuf_i3   ci3 ai3 vddl vss sg13g2_buf_1
 xbuf_i2   ci2 ai2 vddl vss sg13g2_buf_1
 xbuf_i1   ci1 ai1 vddl vss sg13g2_buf_1
 xbuf_i0   ci0 ai0 vddl vss sg13g2_buf_1
-xbuf_q7   cq7 aq7 vddl vss sg13g2_buf_1
+xinv_q7   cq7 aq7 vddl vss sg13g2_inv_1
 xbuf_q6   cq6 aq6 vddl vss sg13g2_buf_1
 xbuf_q5   cq5 aq5 vddl vss sg13g2_buf_1
 xbuf_q4   cq4 aq4 vddl vss sg13g2_buf_1

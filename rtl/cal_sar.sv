@@ -19,7 +19,11 @@ module cal_sar (
     logic       done;
 
     assign {comp_q, comp_i, rstn, clk} = in_vec;
-    assign out_vec = {done, code_q, code_i};
+
+    // MSBs leave inverted and are inverted back at the DAC drivers, so an
+    // all-zero output word, as at power-up before the first evaluation, is
+    // mid-scale like the reset code.
+    assign out_vec = {done, ~code_q[7], code_q[6:0], ~code_i[7], code_i[6:0]};
 
     // search
     // The trial bit is applied at one rising edge; the comparator is strobed

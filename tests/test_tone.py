@@ -108,14 +108,32 @@ def test_power_of_known_currents(tmp_path):
     assert tone.power_mw(figures_of(tmp_path)) == pytest.approx(3.3 * 60 + 1.2 * 1, rel=1e-6)
 
 
+def blocker_run(path, late_amplitude):
+    """An lo8g record whose I amplitude changes when the blocker comes on at 15 ns."""
+    clean = waves(amplitude_i=0.02)
+    blocked = waves(amplitude_i=late_amplitude)
+    time = time_axis(30e-9)
+    late = time >= tone.BLOCKER_ON_S
+    columns = {"time": time}
+    for name in clean:
+        if name != "time":
+            early = np.interp(time, clean["time"], clean[name])
+            shifted = np.interp(time - tone.BLOCKER_ON_S, blocked["time"], blocked[name])
+            columns[name] = np.where(late, shifted, early)
+    write(path / "tone.dat", columns)
+    return tone.figures("lo8g", path)
+
+
 def test_bench_figures_and_blocker_loss(tmp_path):
-    write(tmp_path / "tone.dat", waves(amplitude_i=0.02))
-    blocked = waves(amplitude_i=0.02 * 10 ** (-0.5 / 20))
-    write(tmp_path / "blocker.dat", {name: blocked[name] for name in ("time", "ip", "in", "qp", "qn")})
-    found = tone.figures("lo8g", tmp_path)
+    found = blocker_run(tmp_path, 0.02 * 10 ** (-0.5 / 20))
     assert found["gain_loss_db"] == pytest.approx(0.5, abs=0.02)
     assert found["quadrature_error_deg"] == pytest.approx(0.0, abs=0.05)
     assert found["gain_db"] == pytest.approx(20 * math.log10(0.02 / tone.available_volts()), abs=0.05)
+
+
+def test_blocker_loss_sign(tmp_path):
+    # a gain that rises under the blocker gives a negative loss
+    assert blocker_run(tmp_path, 0.04)["gain_loss_db"] == pytest.approx(-6.02, abs=0.05)
 
 
 # --------------------------------------------------------------------------
