@@ -20,8 +20,8 @@ xrbp    vin    inp    vss rppd w=1u l=15.3u        ; 4 kohm, sets the hold step 
 xrbn    vin    inn    vss rppd w=1u l=15.3u
 
 * hold stack bias
-xrht    vcc    vhold2 vss rppd w=1u l=13.7u        ; VCC - 0.6 V for the upper cascodes
-xrhm    vhold2 vhold1 vss rppd w=1u l=16.8u
+xrht    vcc    vhold2 vss rppd w=1u l=18.6u        ; VCC - 0.8 V keeps the upper cascodes out of saturation when held
+xrhm    vhold2 vhold1 vss rppd w=1u l=12.0u
 xrhb    vhold1 vss    vss rppd w=1u l=46.4u        ; 0.6 VCC sets the hold current
 xch2    vhold2 vss    cap_cmim w=12u l=12u
 xch1    vhold1 vss    cap_cmim w=12u l=12u
@@ -33,8 +33,7 @@ xqh2p   inp    vhold2 hup    vss npn13G2 Nx=1
 xqh1p   hup    vhold1 hmp    vss npn13G2 Nx=1
 xrsp    hmp    hsw    vss rppd w=1u l=34.7u        ; 9 kohm sets about 0.1 mA with LOHOLD high
 xrblp   hsw    vss    vss rppd w=0.5u l=97u        ; 50 kohm bleed holds the switch under 1.3 V when off
-xqsw    hsw    hbase  vss    vss npn13G2 Nx=1      ; saturating switch
-xrsw    lohold hbase  vss rppd w=0.5u l=38.8u      ; 20 kohm base feed from the logic level
+xmsw    hsw    lohold vss    vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; level shift from VDDL, its drain held near 1.2 V by the bleed when off
 
 * matching stack on inn
 xqh2n   inn    vhold2 hun    vss npn13G2 Nx=1

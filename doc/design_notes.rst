@@ -45,8 +45,9 @@ track VCC.
 Current sinks take a base bias of V_BE + a (VCC - V_BE) from a degenerated diode, with a between
 0.21 and 0.4 for each block. The degeneration voltage then grows with VCC, which holds the sink under
 1.3 V at fast_hot and leaves it headroom at slow_cold. Followers of the lo_buffer use plain rppd
-sinks. The LOHOLD input reaches the lo_buffer input through a stack of three HBTs whose bases sit at
-0.6 VCC and VCC - 0.6 V, because no single device may stand the 3 V between that node and ground.
+sinks. The LOHOLD input switches an sg13_lv nmos at the foot of a stack whose two HBT cascodes sit at
+0.6 VCC and VCC - 0.6 V, because no single device may stand the 3 V between the lo_buffer input and
+ground. A 50 kohm bleed holds the nmos drain near 1.2 V when it is off.
 
 2. Static V_CE
 ==============
@@ -89,7 +90,7 @@ low and once with LOHOLD high. The budget is 1.3 V static and the limit 1.5 V at
 
 The device classes inside each block were read from the block testbenches in benches/blocks at the
 three corners. The largest values are the lo_buffer output followers (1.29 V at fast_hot with
-LOHOLD high), the LOHOLD switch when off (1.25 V at fast_hot), the divider clock pair (0.99 V at
+LOHOLD high), the divider clock pair (0.99 V at
 slow_cold), the bba CMFB sense pair (1.20 V at slow_cold), the trim_dac output cascodes (1.27 V at
 fast_hot with the outputs 0.7 V under VCC) and the comparator input pair (1.14 V at slow_cold). The
 largest V_CE at any instant in the whole-receiver run at a 10 GHz LO (lo10g, tt) was 1.28 V.
@@ -154,8 +155,9 @@ The failures met in this first cut are listed below with their cause and fix.
    in the measurement window. The SAR now sends the MSBs inverted and inverting cells restore them,
    so the power-up word is mid-scale. IRR at 10 GHz is now 67 dB.
 7. The held divider started on the unstable balance of its latches in the cal bench, and the first
-   CALCLK edge made it resolve, which counted as two LO edges. The cal bench now starts the divider
-   in a stable state with .ic.
+   CALCLK edge made it resolve, which counted as two LO edges. Neither .nodeset (ignored) nor .ic
+   (no operating point at slow_cold) served, so the cal bench counts LO edges from the release of
+   RSTN, after the divider has settled.
 8. The RF runs take 7.7 to 13 minutes of CPU against an aim of 4. The trim DACs and comparators
    hold 320 of the 409 HBTs and all of the PSP MOS devices, and although they are static in the RF
    runs, each of them is evaluated at every 1 ps step. A run of the RF path alone took 1.2 minutes,
@@ -170,10 +172,18 @@ The failures met in this first cut are listed below with their cause and fix.
     sources now restore the running-average currents, and a bench capacitor stands in for the
     coupling capacitor. The estimate is still 22.5 dB at tt against the 10 dB stretch row, and the
     frozen-switch method itself is not yet checked against a known case.
-11. LO ripple at the comparator inputs is 1.6 mV at a 5 GHz LO (ripple5g, tt), against the
+11. LO ripple at the comparator inputs is 1.1 to 2.5 mV at a 5 GHz LO (ripple5g, all corners), against the
     project's own 1 mV row. The bba output carries 25 mV of ripple and the 40 MHz input filter
     should leave 0.2 mV, so part of the ripple reaches the filter node by another path. Not fixed
     yet.
+12. The LOHOLD switch was first a saturated npn13G2, and at slow_cold the solver stalled on it
+    ('timestep too small') in two of three calibration runs, with and without self-heating. An
+    sg13_lv nmos now switches the hold current, since LOHOLD is a VDDL-level input.
+13. With the receiver held, the cal bench stalls ('timestep too small') near the first CALCLK edge
+    at slow_cold and fast_hot in some seeds, each time on a weakly conducting lo_buffer device (the
+    OFF cascode, a hold-stack device or an input follower). The stack cascode bias was lowered to
+    VCC - 0.8 V so no hold device saturates, and the default solver replaced KLU in this bench. One
+    fast_hot seed then ran with 100 ps steps at most, and slow_cold still stalled. Not fixed yet.
 
 5. Block figures
 ================

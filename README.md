@@ -39,7 +39,7 @@ The ports of circuits/receiver.sp are listed below.
 |---|---|---|---|
 | RF | in | VCC | antenna port, 50 ohm, AC-coupled through 5.2 pF |
 | CLKP, CLKN | in | VCC | clock at 2 fLO (10 to 20 GHz), 100 ohm differential, AC-coupled |
-| LOHOLD | in | VDDL | high holds the LO static; it draws about 0.1 mA through its 20 kohm input resistor |
+| LOHOLD | in | VDDL | high holds the LO static by unbalancing the lo_buffer input by 0.33 to 0.5 V; a MOS gate, no DC current |
 | IP, IN, QP, QN | out | VCC | baseband outputs, each to drive 0.5 pF |
 | CALCLK | in | VDDL | 50 MHz calibration clock |
 | RSTN | in | VDDL | reset, active low; the offset search starts when it rises |
