@@ -93,7 +93,9 @@ three corners. The largest values are the lo_buffer output followers (1.29 V at 
 LOHOLD high), the divider clock pair (0.99 V at
 slow_cold), the bba CMFB sense pair (1.20 V at slow_cold), the trim_dac output cascodes (1.27 V at
 fast_hot with the outputs 0.7 V under VCC) and the comparator input pair (1.14 V at slow_cold). The
-largest V_CE at any instant in the whole-receiver run at a 10 GHz LO (lo10g, tt) was 1.28 V.
+largest V_CE at any instant in the whole-receiver RF runs of the last `make test` was 1.38 V (lo10g
+and lo8g, slow_cold), against 1.29 V before the hold-stack cascode bias was lowered. The device
+that takes it has not been read out yet.
 
 3. Run times
 ============
@@ -111,11 +113,11 @@ with `signoff sim` while designing. The RF runs exceed the 4 minute aim (section
      - 7.7 min
      - 15 ns at 1 ps, KLU, 409 HBTs
    * - lo8g
-     - about 13 min
+     - 13.7 min
      - 30 ns at 1 ps, blocker on from 15 ns
    * - lo5g
-     - not run alone, expected as lo10g
-     -
+     - not timed alone
+     - 15 ns at 1 ps, as lo10g
    * - cal
      - 1.9 min a seed
      - 420 ns, LOHOLD high, three seeds
@@ -172,7 +174,7 @@ The failures met in this first cut are listed below with their cause and fix.
     sources now restore the running-average currents, and a bench capacitor stands in for the
     coupling capacitor. The estimate is still 22.5 dB at tt against the 10 dB stretch row, and the
     frozen-switch method itself is not yet checked against a known case.
-11. LO ripple at the comparator inputs is 1.1 to 2.5 mV at a 5 GHz LO (ripple5g, all corners), against the
+11. LO ripple at the comparator inputs is 1.0 to 2.5 mV at a 5 GHz LO (ripple5g, all corners), against the
     project's own 1 mV row. The bba output carries 25 mV of ripple and the 40 MHz input filter
     should leave 0.2 mV, so part of the ripple reaches the filter node by another path. Not fixed
     yet.

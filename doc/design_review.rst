@@ -40,8 +40,10 @@ The findings DR1 to DR11 are listed in the table below.
      - The AC-coupled clock cannot be held static. With CK equal to CKB both latches are half
        transparent and the divider rings, so a static-LO run needs picosecond steps for 0.4 us.
      - Blocks the specification
-     - LOHOLD unbalances the lo_buffer input by at least 0.3 V after the coupling capacitors.
-     - cal bench, which prints lo_toggles (must be 0) and records its CPU time
+     - LOHOLD unbalances the lo_buffer input by at least 0.3 V after the coupling capacitors
+       (0.33 to 0.50 V over the corners).
+     - cal bench, which prints lo_toggles (0 at tt) and takes 1.9 min of CPU a seed; at slow_cold
+       and fast_hot the bench does not yet run in every seed
    * - DR3
      - The static-LO offset is not the running offset. A code found with the LO static leaves 30 to
        90 mV once the LO runs.
@@ -121,7 +123,8 @@ shows it, where the part exists.
      - A 40 MHz RC low-pass ahead of each comparator preamplifier, with the strobe 30 ns after each
        trial code. The model is to add the sampled ripple from a 5 GHz LO-running bench to its
        decisions.
-     - cal_ripple row of the project (ripple5g bench); model part pending
+     - cal_ripple row of the project (ripple5g bench, 1.0 to 2.5 mV over the corners against 1 mV,
+       open); model part pending
    * - DR13
      - The LO-running offset bench of the plan holds only mixer and bba, so the window-width error
        from retimer mismatch (about 0.5 ps at 1 sigma, 170 mV at 3 sigma at the output) is missed
@@ -136,4 +139,4 @@ shows it, where the part exists.
      - Minor, a usage rule
      - The port table and the datasheet state that RSTN must be pulsed, with the antenna port idle
        and the new clock settled, after every change of LO frequency.
-     - README port table (read, no run)
+     - README port table (read, no run needed)

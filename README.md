@@ -52,25 +52,30 @@ with the antenna port idle and the new clock settled, after every change of LO f
 
 ## 3 Results
 
-The figures below come from the schematic (no layout is drawn yet), in single `signoff sim` runs at
-tt made while designing. The whole set at all three corners comes from `make test`, whose report is
-build/signoff/divqn/report.json, and rows not met stand in signoff/pending.
+The figures below come from the schematic (no layout is drawn yet). They are the worst over the
+three corners from one `make test` run on a clean clone, whose report is
+build/signoff/divqn/report.json and spec/table.md beside it. That run ended SIGNOFF OPEN, and the
+rows not met stand in signoff/pending.
 
-| Row | Limit | Figure at tt | Run |
+| Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| gain_10g | at least 12 dB | 13.6 dB | lo10g, tt, schematic |
-| irr | at least 30 dB | 67.3 dB | lo10g, tt, schematic |
-| power | at most 260 mW | 217.9 mW | lo10g, tt, schematic |
-| vce_max | at most 1.5 V | 1.28 V | lo10g, tt, schematic |
-| calibration | at most 6 mV | 0.51 to 1.42 mV over three seeds | cal, tt, schematic, mismatch |
-| bba_pm_dm | at least 45 deg | 81.8 deg | bba_loop, tt, schematic |
-| bba_pm_cm | at least 45 deg | 83.0 deg | bba_loop, tt, schematic |
-| nf (stretch) | at most 10 dB | 22.5 dB, an estimate | noise, tt, schematic |
-| cal_ripple (own row) | at most 1 mV | 1.6 mV | ripple5g, tt, schematic |
+| gain_5g | at least 12 dB | 14.72 dB | lo5g, fast_hot |
+| gain_10g | at least 12 dB | 13.53 dB | lo10g, slow_cold |
+| blocker_loss | at most 1 dB | 0.35 dB | lo8g, fast_hot |
+| s11 | at most -7 dB | -10.63 dB | lo8g, slow_cold |
+| irr | at least 30 dB | 60.1 dB | lo10g, tt |
+| power | at most 260 mW | 217.9 mW | lo10g, tt |
+| vce_max | at most 1.5 V | 1.38 V | lo10g, slow_cold |
+| vce_max_blocker | at most 1.5 V | 1.38 V | lo8g, slow_cold |
+| function_tt, function | at most 10 deg | 0.17 deg | lo8g, slow_cold |
+| calibration | at most 6 mV | 2.41 mV at tt; no value in 3 of 6 seeds at slow_cold and fast_hot | cal, three seeds, mismatch |
+| bba_pm_dm | at least 45 deg | 81.1 deg | bba_loop, fast_hot |
+| bba_pm_cm | at least 45 deg | 82.3 deg | bba_loop, fast_hot |
+| nf (stretch) | at most 10 dB | 23.3 dB, an estimate | noise, fast_hot |
+| cal_ripple (project row) | at most 1 mV | 2.47 mV | ripple5g, fast_hot |
 
-A first check of the RF path alone (lo_buffer, divider, core and both bba, without DAC, comparator
-and logic) gave 13.8 to 15.1 dB of gain and -10.7 to -12.6 dB of S11 over the three corners and LO
-frequencies, and 0.3 dB of loss under the -5 dBm blocker at tt.
+The model, model_mc, logic and flow rows are not built yet. The calibration search ended 0.31 us
+after the release of RSTN in every seed that ran.
 
 ## 4 Use
 
@@ -86,7 +91,7 @@ Two commands are provided.
 The project needs ngspice 45 with the d_cosim model and Icarus Verilog (ivlng), the IHP SG13G2 kit
 under $PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the sign-off command of this
 workplace. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The whole `make test`
-run took about 30 minutes of wall time on 8 cores; the CI log prints the measured figure.
+run took 1491 s (25 minutes) of wall time on 8 cores, and the CI log prints the figure of each run.
 
 ## 5 Files
 
