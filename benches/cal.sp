@@ -29,7 +29,7 @@ rrstn   rstn_s   rstn 50
 xdut rf clkp clkn lohold ip in qp qn calclk rstn caldone vcc vddl 0 receiver
 
 * The default solver is kept here, because with KLU the held receiver stalled
-* ('timestep too small') at the first CALCLK edge at slow_cold.
+* ('timestep too small') near the first CALCLK edge at slow_cold more often.
 
 * loads
 cl_ip   ip      0 0.5p

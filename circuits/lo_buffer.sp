@@ -16,7 +16,7 @@ cw_inn  inn    vss 10f
 xrvt    vcc    vin    vss rppd w=1u l=1.67u        ; VCC - 0.3 V, stiff against the hold current
 xrvb    vin    vss    vss rppd w=1u l=17.2u
 xcvin   vin    vss    cap_cmim w=20u l=20u
-xrbp    vin    inp    vss rppd w=1u l=15.3u        ; 4 kohm, sets the hold step with the 8 kohm below
+xrbp    vin    inp    vss rppd w=1u l=15.3u        ; 4 kohm, sets the hold step with the 9 kohm below
 xrbn    vin    inn    vss rppd w=1u l=15.3u
 
 * hold stack bias
@@ -27,8 +27,8 @@ xch2    vhold2 vss    cap_cmim w=12u l=12u
 xch1    vhold1 vss    cap_cmim w=12u l=12u
 
 * hold stack on inp
-* Three devices share the 3 V across the stack, because no single HBT may stand
-* more than 1.3 V with LOHOLD low.
+* Two HBTs and the switch share the 3 V across the stack, because no single
+* device may stand more than 1.3 V with LOHOLD low.
 xqh2p   inp    vhold2 hup    vss npn13G2 Nx=1
 xqh1p   hup    vhold1 hmp    vss npn13G2 Nx=1
 xrsp    hmp    hsw    vss rppd w=1u l=34.7u        ; 9 kohm sets about 0.1 mA with LOHOLD high
