@@ -3,7 +3,8 @@
 # block_corner.py
 # Corner header and start-up file for block testbenches
 # ==========================================================================
-"""Writes corner.spice and .spiceinit into a folder for one corner of signoff/divqn.limits.toml."""
+"""Writes corner.spice and .spiceinit into a folder for one corner of signoff/divqn.limits.toml,
+or for one of the crossed corners below, which are run outside sign-off."""
 
 import os
 import sys
@@ -13,8 +14,23 @@ from pathlib import Path
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "divqn.limits.toml"
 
 
+# crossed corners
+# Slow devices at the high supply, fast devices at the low one, and the passive
+# and HBT corners set against typical MOS.
+CROSSED = [
+    {"name": "slow_cold_hv", "process": "ss", "vdd": 3.6, "temp": -40,
+     "res": "wcs", "cap": "wcs", "hbt": "wcs", "params": {"vddl": 1.32}},
+    {"name": "fast_hot_lv", "process": "ff", "vdd": 3.0, "temp": 85,
+     "res": "bcs", "cap": "bcs", "hbt": "bcs", "params": {"vddl": 1.08}},
+    {"name": "tt_wcs", "process": "tt", "vdd": 3.3, "temp": 27,
+     "res": "wcs", "cap": "wcs", "hbt": "wcs", "params": {"vddl": 1.2}},
+    {"name": "tt_bcs", "process": "tt", "vdd": 3.3, "temp": 27,
+     "res": "bcs", "cap": "bcs", "hbt": "bcs", "params": {"vddl": 1.2}},
+]
+
+
 def corner_lines(name):
-    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"] + CROSSED}
     if name not in corners:
         raise SystemExit(f"error: block_corner.py: no corner {name}; the corners are {', '.join(corners)}")
     corner = corners[name]
