@@ -26,18 +26,10 @@ xright mid in1 y vcc vss pair
 .ends receiver
 """
 
-DECK = """\
-toy: deck
+BENCH = """\
+* toy bench
 .include cells.sp
 xdut a b out vcc 0 receiver
-* vce probes begin
-* vce probes end
-.control
-tran 1p 1n
-* vce probes begin (control)
-* vce probes end
-.endc
-.end
 """
 
 
@@ -52,16 +44,25 @@ def test_flattened_collectors_and_emitters(tmp_path):
     ]
 
 
-def test_deck_is_rewritten_between_markers(tmp_path):
+def test_extracted_cell_takes_underscores(tmp_path):
+    (tmp_path / "cells.sp").write_text(CELLS.replace("xright mid in1 y vcc vss pair", "xright mid in1 y vcc vss deep")
+                                       + ".subckt deep a b out vcc vss\nxinner a b out vcc vss pair\n.ends deep\n")
+    pairs = vce_probes.receiver_hbts(tmp_path / "cells.sp", ["a", "b", "out", "vcc", "0"], ("deep",))
+    assert pairs[0] == ("xdut.xleft.xq1", "xdut.mid", "xdut.xleft.tail")
+    assert pairs[2] == ("xdut.xright.xinner_xq1", "out", "xdut.xright.xinner_tail")
+    with pytest.raises(vce_probes.NetlistError):
+        vce_probes.receiver_hbts(tmp_path / "cells.sp", ["a", "b", "out", "vcc", "0"], ("absent",))
+
+
+def test_include_is_written(tmp_path):
     (tmp_path / "cells.sp").write_text(CELLS)
-    (tmp_path / "deck.sp").write_text(DECK)
-    assert vce_probes.rewrite(tmp_path / "deck.sp", tmp_path / "cells.sp") == 4
-    text = (tmp_path / "deck.sp").read_text()
+    (tmp_path / "bench.inc").write_text(BENCH)
+    assert vce_probes.write(tmp_path / "cells.sp", tmp_path / "bench.inc", tmp_path / "probes.inc") == 4
+    text = (tmp_path / "probes.inc").read_text()
     assert "let vce[1] = vecmax(v(vcc) - v(xdut.xleft.tail))" in text
     assert "let vce[2] = vecmax(v(out) - v(xdut.xright.tail))" in text
-    assert text.count("* vce probes end") == 2
-    vce_probes.rewrite(tmp_path / "deck.sp", tmp_path / "cells.sp")
-    assert (tmp_path / "deck.sp").read_text() == text
+    assert "*    2 xdut.xright.xq1" in text
+    assert text.count(".control") == 1 and text.rstrip().endswith(".endc")
 
 
 def test_wrong_port_count_fails(tmp_path):
@@ -76,17 +77,32 @@ def test_missing_include_fails(tmp_path):
         vce_probes.logical_lines(tmp_path / "top.sp")
 
 
-def test_deck_without_markers_fails(tmp_path):
+def test_bench_without_receiver_fails(tmp_path):
     (tmp_path / "cells.sp").write_text(CELLS)
-    (tmp_path / "deck.sp").write_text(DECK.replace("* vce probes begin (control)\n", ""))
+    (tmp_path / "bench.inc").write_text(BENCH.replace("receiver", "other"))
     with pytest.raises(vce_probes.NetlistError):
-        vce_probes.rewrite(tmp_path / "deck.sp", tmp_path / "cells.sp")
+        vce_probes.write(tmp_path / "cells.sp", tmp_path / "bench.inc", tmp_path / "probes.inc")
+    assert vce_probes.main(["vce_probes.py", str(tmp_path / "cells.sp"), str(tmp_path / "absent.inc"),
+                            str(tmp_path / "probes.inc")]) == 1
 
 
-def test_committed_benches_are_current(tmp_path):
-    for name in ("lo5g", "lo8g", "lo10g"):
-        deck = ROOT / "benches" / f"{name}.sp"
-        copy = tmp_path / f"{name}.sp"
-        copy.write_text(deck.read_text())
-        vce_probes.rewrite(copy, ROOT / "circuits" / "receiver.sp")
-        assert copy.read_text() == deck.read_text(), f"run make probes: {name}.sp is out of date"
+def flat_cells(text):
+    for line in text.split("\n"):
+        if line.startswith("* flat cells:"):
+            words = line.split(":", 1)[1].split()
+            return () if words == ["none"] else tuple(words)
+    raise AssertionError("the include names no flat cells")
+
+
+def test_committed_include_is_current(tmp_path):
+    committed = (ROOT / "benches" / "vce_probes.inc").read_text()
+    vce_probes.write(ROOT / "circuits" / "receiver.sp", ROOT / "benches" / "rf_bench.inc", tmp_path / "probes.inc",
+                     flat_cells(committed))
+    assert (tmp_path / "probes.inc").read_text() == committed, "run make probes: benches/vce_probes.inc is out of date"
+
+
+def test_flat_cells_are_the_drawn_ones():
+    import tomllib
+    config = tomllib.loads((ROOT / "signoff" / "divqn.toml").read_text())
+    drawn = tuple(sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout")))
+    assert tuple(sorted(flat_cells((ROOT / "benches" / "vce_probes.inc").read_text()))) == drawn
