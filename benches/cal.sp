@@ -64,25 +64,26 @@ let residual_mv = 1000 * vecmax(pair)
 meas tran tdone when v(caldone)=0.5 rise=1
 let done_us = (tdone - 40e-9) * 1e6
 
-* LO edges during the search, which must stay 0
-* The held divider is bistable, and the operating point can leave it on the
-* unstable balance of its latches until the first CALCLK edge tips it over.
-* That settling before RSTN rises is not an LO edge, so counting starts at
-* the release.
+* LO edges over the whole run, which must stay 0
+* A latch that starts within 50 mV of its balance counts as one edge, since
+* noise would then choose its state.
 let dm = v(xdut.m) - v(xdut.mb)
 let ds = v(xdut.s) - v(xdut.sb)
-let moment = time
 let count = length(dm)
 let k = 1
 let lo_toggles = 0
+if abs(dm[0]) < 0.05
+  let lo_toggles = lo_toggles + 1
+end
+if abs(ds[0]) < 0.05
+  let lo_toggles = lo_toggles + 1
+end
 while k < count
-  if moment[k] > 40e-9
-    if dm[k] * dm[k-1] < 0
-      let lo_toggles = lo_toggles + 1
-    end
-    if ds[k] * ds[k-1] < 0
-      let lo_toggles = lo_toggles + 1
-    end
+  if dm[k] * dm[k-1] < 0
+    let lo_toggles = lo_toggles + 1
+  end
+  if ds[k] * ds[k-1] < 0
+    let lo_toggles = lo_toggles + 1
   end
   let k = k + 1
 end

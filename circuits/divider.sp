@@ -3,7 +3,7 @@
 * ECL master-slave divide-by-2
 * ==========================================================================
 
-.subckt divider ck ckb m mb s sb vcc vss
+.subckt divider ck ckb lohold m mb s sb vcc vss
 
 * --------------------------------------------------------------------------
 * Master latch, transparent while CK is high
@@ -19,6 +19,11 @@ xq_master_data_p  mb            sb            master_data  vss npn13G2 Nx=2  ; f
 xq_master_data_n  m             s             master_data  vss npn13G2 Nx=2  ; full 4.3 mA tail, near peak fT
 xq_master_hold_p  mb            m             master_hold  vss npn13G2 Nx=2  ; same size as data pair, equal delay
 xq_master_hold_n  m             mb            master_hold  vss npn13G2 Nx=2  ; same size as data pair, equal delay
+
+xq_master_dummy_p m             master_top    master_dummy_p vss npn13G2 Nx=2  ; same load and keep-alive current on M as the preset device on S
+xq_master_dummy_n mb            master_top    master_dummy_n vss npn13G2 Nx=2  ; same load and keep-alive current on MB as the dummy on SB
+xr_master_dummy_p master_dummy_p vss          vss  rppd    w=0.5u l=227u  ; 117 kohm, 20 uA
+xr_master_dummy_n master_dummy_n vss          vss  rppd    w=0.5u l=227u  ; 117 kohm, 20 uA
 
 xq_master_clock_p master_data   ck            master_tail  vss npn13G2 Nx=2  ; full 4.3 mA tail, near peak fT
 xq_master_clock_n master_hold   ckb           master_tail  vss npn13G2 Nx=2  ; full 4.3 mA tail, near peak fT
@@ -55,6 +60,27 @@ xr_slave_sink     slave_sink    vss           vss  rppd    w=4u l=1.75u   ; 131 
 xr_bias           vcc           bias          vss  rppd    w=1u l=15.4u   ; 4.1 kohm, 0.43 mA reference
 xq_bias           bias          bias          bias_sink    vss npn13G2 Nx=1  ; 1:10 mirror to the sinks
 xr_bias_sink      bias_sink     vss           vss  rppd    w=1u l=5.7u    ; 1.55 kohm, sets sink degeneration
+
+* --------------------------------------------------------------------------
+* Hold preset
+* --------------------------------------------------------------------------
+
+* LOHOLD stops the clock with CK high, so the slave latch holds. Held, the
+* preset path sinks about one tail current more from S through a stack like
+* the slave's own, more than the latch can regenerate against, so S is low.
+xq_preset         s             slave_top     preset_top   vss npn13G2 Nx=2  ; base at the output high level, takes S low
+xq_preset_clock   preset_top    ck            preset_tail  vss npn13G2 Nx=2  ; at the clock level, so no device stands more than 1.3 V
+xq_preset_sink    preset_tail   bias          preset_sink  vss npn13G2 Nx=2  ; copy of the slave sink
+xr_preset_sink    preset_sink   preset_foot   vss  rppd    w=4u l=0.35u   ; 40 ohm, with the switch near the slave sink's 131 ohm
+xm_preset_switch  preset_foot   lohold        vss          vss  sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 90 ohm, 20 um and wider stalled the held operating point at fast_hot
+xr_preset_keep    preset_foot   vss           vss  rppd    w=0.5u l=58u   ; 30 kohm keeps 20 uA in the path when running
+
+* matching path on SB, always at the keep-alive current
+xq_dummy          sb            slave_top     dummy_top    vss npn13G2 Nx=2  ; same load on SB as the preset device on S
+xq_dummy_clock    dummy_top     ckb           dummy_tail   vss npn13G2 Nx=2  ; same load on CKB as the preset path on CK
+xq_dummy_sink     dummy_tail    bias          dummy_sink   vss npn13G2 Nx=2  ; copy of the slave sink
+xr_dummy_sink     dummy_sink    dummy_foot    vss  rppd    w=4u l=0.35u   ; 40 ohm, as the preset sink
+xr_dummy_keep     dummy_foot    vss           vss  rppd    w=0.5u l=58u   ; 30 kohm, the same 20 uA into SB
 
 * --------------------------------------------------------------------------
 * Wire estimates

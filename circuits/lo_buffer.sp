@@ -20,9 +20,13 @@ xrbp    vin    inp    vss rppd w=1u l=15.3u        ; 4 kohm, sets the hold step 
 xrbn    vin    inn    vss rppd w=1u l=15.3u
 
 * hold stack bias
-xrht    vcc    vhold2 vss rppd w=1u l=18.6u        ; VCC - 0.8 V keeps the upper cascodes out of saturation when held
-xrhm    vhold2 vhold1 vss rppd w=1u l=12.0u
-xrhb    vhold1 vss    vss rppd w=1u l=46.4u        ; 0.6 VCC sets the hold current
+* Both taps sit a fixed share of VCC - V_BE above a diode, so the hold step at
+* the input stays near 0.4 V from slow_cold to fast_hot, and the upper cascode
+* keeps its collector above its base when held.
+xrht    vcc    vhold2 vss rppd w=1u l=24.7u        ; VHOLD2 at 0.68 of VCC - V_BE, near 0.74 VCC
+xrhm    vhold2 vhold1 vss rppd w=1u l=18.4u
+xrhb    vhold1 vdiode vss rppd w=1u l=34.0u        ; 0.44 of VCC - V_BE sets the hold current
+xqhd    vdiode vdiode vss    vss npn13G2 Nx=1      ; cancels the V_BE of the current source
 xch2    vhold2 vss    cap_cmim w=12u l=12u
 xch1    vhold1 vss    cap_cmim w=12u l=12u
 

@@ -18,7 +18,7 @@
 * --------------------------------------------------------------------------
 
 xlo_buffer clkp clkn lohold ck ckb vcc vss lo_buffer
-xdivider   ck ckb m mb s sb vcc vss divider
+xdivider   ck ckb lohold m mb s sb vcc vss divider
 xcore      ck ckb m mb s sb rf bip bin bqp bqn vcc vss core
 cw_ck      ck   vss 30f
 cw_ckb     ckb  vss 30f

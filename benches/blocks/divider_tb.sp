@@ -19,6 +19,7 @@ divider_tb
 
 vdut        vcc          0            {vdd}
 vbench      vcc_bench    0            {vdd}
+vlohold     lohold       0            0
 
 * --------------------------------------------------------------------------
 * Clock, 50 ohm sine into emitter followers
@@ -44,7 +45,7 @@ cload_ckb   ckb          0            40f
 * Device under test
 * --------------------------------------------------------------------------
 
-xdiv        ck ckb m mb s sb vcc 0    divider
+xdiv        ck ckb lohold m mb s sb vcc 0 divider
 
 * --------------------------------------------------------------------------
 * Retimer upper pairs, two bases on each output
@@ -84,6 +85,7 @@ save v(ck) v(ckb) v(m) v(mb) v(s) v(sb) i(vdut)
 + v(xdiv.master_data) v(xdiv.master_hold) v(xdiv.master_tail) v(xdiv.master_sink)
 + v(xdiv.slave_data) v(xdiv.slave_hold) v(xdiv.slave_tail) v(xdiv.slave_sink)
 + v(xdiv.bias) v(xdiv.bias_sink) v(vcc)
++ v(xdiv.preset_top) v(xdiv.preset_tail) v(xdiv.preset_sink) v(xdiv.dummy_top) v(xdiv.dummy_tail) v(xdiv.dummy_sink)
 
 * Each run starts from the operating point, where CK equals CKB and both
 * latches sit balanced, so division must start by itself. The first point
@@ -204,23 +206,38 @@ foreach fnow 10e9 20e9
 
   let vce_bias = v(xdiv.bias) - v(xdiv.bias_sink)
 
+* preset and dummy paths, three devices each
+  let a = v(s)  - v(xdiv.preset_top)
+  let b = v(sb) - v(xdiv.dummy_top)
+  let c = v(xdiv.preset_top) - v(xdiv.preset_tail)
+  let d = v(xdiv.dummy_top)  - v(xdiv.dummy_tail)
+  let a = (a + b + abs(a - b)) / 2
+  let c = (c + d + abs(c - d)) / 2
+  let a = (a + c + abs(a - c)) / 2
+  let b = v(xdiv.preset_tail) - v(xdiv.preset_sink)
+  let d = v(xdiv.dummy_tail)  - v(xdiv.dummy_sink)
+  let b = (b + d + abs(b - d)) / 2
+  let vce_stack = (a + b + abs(a - b)) / 2
+
   let a = (vce_data + vce_hold + abs(vce_data - vce_hold)) / 2
   let c = (vce_clock + vce_sink + abs(vce_clock - vce_sink)) / 2
   let a = (a + c + abs(a - c)) / 2
-  let vce_all = (a + vce_bias + abs(a - vce_bias)) / 2
+  let c = (vce_bias + vce_stack + abs(vce_bias - vce_stack)) / 2
+  let vce_all = (a + c + abs(a - c)) / 2
 
   let vce_data_static_v  = vce_data[0]
   let vce_hold_static_v  = vce_hold[0]
   let vce_clock_static_v = vce_clock[0]
   let vce_sink_static_v  = vce_sink[0]
   let vce_bias_static_v  = vce_bias[0]
+  let vce_stack_static_v = vce_stack[0]
   let vce_static_max_v   = vce_all[0]
   let vce_peak_v         = vecmax(vce_all)
 
   echo "clock $fnow Hz"
   print ok period_m period_s clock_to_m_ps startup_ns output_swing_v clock_swing_v clock_high_v
   print error_rise error_fall quadrature_error_deg supply_ma
-  print vce_data_static_v vce_hold_static_v vce_clock_static_v vce_sink_static_v vce_bias_static_v
+  print vce_data_static_v vce_hold_static_v vce_clock_static_v vce_sink_static_v vce_bias_static_v vce_stack_static_v
   print vce_static_max_v vce_peak_v
 
   if $fnow < 15e9
