@@ -26,88 +26,91 @@ xq_cascode_n    first_p      cascode      pair_n       vss npn13G2 Nx=1  ; holds
 
 * Each side is 40 single-emitter instances in parallel. The kit draws a
 * separate 10% area error for every instance, so the pair offset falls as
-* one over the root of the count, to 0.57 mV at 40.
-xq_input_p1     pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40, 0.57 mV pair offset
-xq_input_p2     pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p3     pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p4     pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p5     pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p6     pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p7     pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p8     pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p9     pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p10    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p11    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p12    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p13    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p14    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p15    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p16    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p17    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p18    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p19    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p20    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p21    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p22    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p23    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p24    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p25    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p26    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p27    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p28    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p29    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p30    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p31    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p32    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p33    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p34    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p35    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p36    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p37    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p38    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p39    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_p40    pair_p       filter_p     tail_first   vss npn13G2 Nx=1  ; one of 40
+* one over the root of the count, to 0.57 mV at 40. Each instance runs at
+* 2.5 uA and 1.1 V and heats by about 0.03 K, so self-heating is switched
+* off (selft=0). Offset and delay are unchanged, and every transient step
+* is cheaper.
+xq_input_p1     pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40, 0.57 mV pair offset
+xq_input_p2     pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p3     pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p4     pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p5     pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p6     pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p7     pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p8     pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p9     pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p10    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p11    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p12    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p13    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p14    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p15    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p16    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p17    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p18    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p19    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p20    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p21    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p22    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p23    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p24    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p25    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p26    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p27    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p28    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p29    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p30    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p31    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p32    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p33    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p34    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p35    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p36    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p37    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p38    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p39    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_p40    pair_p       filter_p     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
 
-xq_input_n1     pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40, 0.57 mV pair offset
-xq_input_n2     pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n3     pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n4     pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n5     pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n6     pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n7     pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n8     pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n9     pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n10    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n11    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n12    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n13    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n14    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n15    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n16    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n17    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n18    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n19    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n20    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n21    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n22    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n23    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n24    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n25    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n26    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n27    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n28    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n29    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n30    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n31    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n32    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n33    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n34    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n35    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n36    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n37    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n38    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n39    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
-xq_input_n40    pair_n       filter_n     tail_first   vss npn13G2 Nx=1  ; one of 40
+xq_input_n1     pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40, 0.57 mV pair offset
+xq_input_n2     pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n3     pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n4     pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n5     pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n6     pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n7     pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n8     pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n9     pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n10    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n11    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n12    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n13    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n14    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n15    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n16    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n17    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n18    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n19    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n20    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n21    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n22    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n23    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n24    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n25    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n26    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n27    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n28    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n29    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n30    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n31    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n32    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n33    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n34    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n35    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n36    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n37    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n38    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n39    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
+xq_input_n40    pair_n       filter_n     tail_first   vss npn13G2 Nx=1 selft=0  ; one of 40
 
 * The tail is a plain resistor. The input common mode may sit anywhere from
 * VCC - 1.4 V to VCC - 0.7 V, and with VCC spanning 3.0 to 3.6 V no
