@@ -8,7 +8,7 @@ RF      := lo8g lo5g lo10g
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all rtl probes test signoff block clean
+.PHONY: all rtl probes test signoff offset10g block clean
 
 # typical figures, the RF benches side by side
 all: rtl
@@ -22,7 +22,7 @@ build/rtl/cal_sar.vvp: rtl/cal_sar.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 # V_CE probe include of the RF benches; cells drawn and extracted are flat
-FLAT    :=
+FLAT    := core
 probes:
 	$(PYTHON) tools/vce_probes.py circuits/receiver.sp benches/rf_bench.inc benches/vce_probes.inc $(addprefix --flat ,$(FLAT))
 
@@ -34,6 +34,11 @@ test: rtl
 signoff: rtl
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+# running offset at 30 mismatch samples, tt, outside sign-off
+offset10g:
+	signoff sim $(CONFIG) offset10g --corner tt --samples 30 --out build/offset10g -j 4
+	$(PYTHON) tools/mc_summary.py build/offset10g/spec/offset10g 30 | tee build/offset10g/summary.txt
 
 # one block testbench at one corner: make block BLOCK=divider CORNER=ss
 block:
@@ -51,7 +56,7 @@ PYTHON_EXE   ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_PARTS   := circuits/retimer.sp circuits/mixer.sp circuits/core.sp
 
-.PHONY: core-layout core-schematic
+.PHONY: core-layout core-schematic core-signoff
 
 core-layout: build/core/core.gds build/core/core.sp
 
@@ -67,3 +72,7 @@ build/core/core.sp: $(CORE_PARTS)
 build/core/core.gds: layout/core.py
 	@mkdir -p build/core doc
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/core.py build/core/core.gds doc/core_layout.png
+
+# drawn core: DRC, LVS, extraction, core_irr and its planted fault
+core-signoff: core-layout
+	signoff run signoff/core.toml
