@@ -3,15 +3,16 @@
 # Builds, simulates and signs off divqn
 # ==========================================================================
 
-CONFIG  := signoff/divqn.toml
-RF      := lo8g lo5g lo10g
-PYTHON  ?= python3
-CORNER  ?= tt
+CONFIG      := signoff/divqn.toml
+CORE_CONFIG := signoff/core.toml
+RF          := lo8g lo5g lo10g
+PYTHON      ?= python3
+CORNER      ?= tt
 
 .PHONY: all rtl probes test signoff offset10g block clean
 
 # typical figures, the RF benches side by side
-all: rtl
+all: rtl core-layout
 	signoff sim $(CONFIG) $(RF) --corner tt -j 3
 
 # calibration logic for d_cosim
@@ -27,13 +28,20 @@ probes:
 	$(PYTHON) tools/vce_probes.py circuits/receiver.sp benches/rf_bench.inc benches/vce_probes.inc $(addprefix --flat ,$(FLAT))
 
 # project tests, then the whole sign-off
-test: rtl
+test: rtl core-layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
-signoff: rtl
-	@status=0; signoff run $(CONFIG) || status=$$?; \
-	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+# both configurations side by side; the core's log follows the receiver's
+signoff: rtl core-layout
+	@mkdir -p build
+	@core=0; receiver=0; \
+	signoff run $(CORE_CONFIG) -j 2 > build/signoff-core.log 2>&1 & core_job=$$!; \
+	signoff run $(CONFIG) -j 8 || receiver=$$?; \
+	wait $$core_job || core=$$?; \
+	echo "---- signoff run $(CORE_CONFIG) ----"; cat build/signoff-core.log; \
+	echo "---- signoff/pending ----"; cat signoff/pending; \
+	[ $$receiver -eq 0 ] && [ $$core -eq 0 ]
 
 # running offset at 30 mismatch samples, tt, outside sign-off
 offset10g:
@@ -75,4 +83,4 @@ build/core/core.gds: layout/core.py
 
 # drawn core: DRC, LVS, extraction, core_irr and its planted fault
 core-signoff: core-layout
-	signoff run signoff/core.toml
+	signoff run $(CORE_CONFIG)

@@ -4,8 +4,6 @@
 # Image rejection at the drawn core's baseband nodes
 # ==========================================================================
 
-import cmath
-import math
 import os
 import sys
 from pathlib import Path
@@ -17,10 +15,6 @@ NODES = ("bip", "bin", "bqp", "bqn")
 FLOOR_V = 10e-6
 
 
-def quadrature_error_deg(i_out, q_out):
-    return abs(abs(math.degrees(cmath.phase(q_out / i_out))) - 90.0)
-
-
 def image_rejection_db(i_out, q_out):
     """Wanted over image sideband from the I and Q phasors; one silent path leaves them equal."""
     small, large = sorted([abs(i_out), abs(q_out)])
@@ -28,11 +22,7 @@ def image_rejection_db(i_out, q_out):
         raise tone.BadInput(f"no tone at the baseband nodes (I {abs(i_out):.3g} V, Q {abs(q_out):.3g} V)")
     if small < FLOOR_V:
         return 0.0
-    ratio = small / large
-    error = math.radians(quadrature_error_deg(i_out, q_out))
-    wanted = 1 + ratio ** 2 + 2 * ratio * math.cos(error)
-    image = 1 + ratio ** 2 - 2 * ratio * math.cos(error)
-    return 10 * math.log10(wanted / max(image, 1e-30))
+    return tone.irr_db(i_out, q_out)
 
 
 def figures(folder):
@@ -46,7 +36,7 @@ def figures(folder):
              "i_amplitude_mv": 1e3 * abs(i_out),
              "q_amplitude_mv": 1e3 * abs(q_out)}
     if min(abs(i_out), abs(q_out)) >= FLOOR_V:
-        found["quadrature_error_deg"] = quadrature_error_deg(i_out, q_out)
+        found["quadrature_error_deg"] = tone.quadrature_error_deg(i_out, q_out)
     return found
 
 

@@ -1,6 +1,6 @@
 .. ==========================================================================
 .. design_notes.rst
-.. Levels, V_CE, run times and design failures of the first cut
+.. Levels, V_CE, mismatch, layout, run times and design failures
 .. ==========================================================================
 
 ==========================
@@ -45,63 +45,262 @@ track VCC.
 Current sinks take a base bias of V_BE + a (VCC - V_BE) from a degenerated diode, with a between
 0.21 and 0.4 for each block. The degeneration voltage then grows with VCC, which holds the sink under
 1.3 V at fast_hot and leaves it headroom at slow_cold. Followers of the lo_buffer use plain rppd
-sinks. The LOHOLD input switches an sg13_lv nmos at the foot of a stack whose two HBT cascodes sit at
-0.6 VCC and VCC - 0.6 V, because no single device may stand the 3 V between the lo_buffer input and
-ground. A 50 kohm bleed holds the nmos drain near 1.2 V when it is off.
+sinks. The LOHOLD input switches an sg13_lv nmos at the foot of a stack whose two HBT cascodes take
+their bases from a string resting on a diode, at 0.44 and 0.68 of VCC - V_BE above it, because no
+single device may stand the 3 V between the lo_buffer input and ground. The hold step at the inputs
+is then 0.39 V at tt, 0.33 V at slow_cold and 0.45 V at fast_hot. A 50 kohm bleed holds the nmos
+drain near 1.2 V when it is off.
+
+With the clock held, CK is high and the divider's slave latch holds. LOHOLD also closes a preset
+path on S, a copy of the slave's own stack (a device on the slave top, one on CK, a sink on the
+divider bias and a 10 um nmos switch), which sinks about one more tail current from S than the
+latch can regenerate against. The held divider therefore has one state, S low, and M follows it.
+A matching path on SB and two dummies on M and MB carry the same 20 uA keep-alive, so the running
+divider stays symmetric. Held, the slave's ON hold device and the preset device sit in saturation
+(V_CE 0.20 to 0.46 V), which only the calibration sees.
 
 2. Static V_CE
 ==============
 
-The largest static V_CE of each block is listed below. It was read from the operating point of the
-whole receiver (schematic, circuits/receiver.sp with all seven cells) at each corner, once with LOHOLD
-low and once with LOHOLD high. The budget is 1.3 V static and the limit 1.5 V at any instant.
+The largest static V_CE of each device class is listed below, from the block testbenches in
+benches/blocks (schematic) at each corner, with LOHOLD low and held for the LO chain. The budget is
+1.3 V static and the limit 1.5 V at any instant.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - tt, LOHOLD low / high
-     - slow_cold, low / high
-     - fast_hot, low / high
-   * - lo_buffer
+   * - Class
+     - tt, low / held
+     - slow_cold, low / held
+     - fast_hot, low / held
+   * - lo_buffer hold-stack upper cascodes (xqh2p, xqh2n)
+     - 1.11 / 1.08 V
+     - 1.12 / 1.10 V
+     - 1.11 / 1.08 V
+   * - lo_buffer hold-stack lower devices (xqh1p, xqh1n)
+     - 0.60 / 0.60 V
+     - 0.51 / 0.51 V
+     - 0.69 / 0.69 V
+   * - lo_buffer input followers
+     - 0.71 / 1.16 V
+     - 0.81 / 1.18 V
+     - 0.62 / 1.15 V
+   * - lo_buffer pair and cascodes
+     - 1.01 / 1.17 V
+     - 1.04 / 1.17 V
+     - 0.98 / 1.16 V
+   * - lo_buffer output followers
      - 1.10 / 1.27 V
      - 1.12 / 1.27 V
-     - 1.25 / 1.29 V
-   * - divider
-     - 0.85 / 0.92 V
-     - 0.90 / 0.97 V
-     - 1.02 / 1.17 V
-   * - retimer and mixer
+     - 1.08 / 1.29 V
+   * - divider data, hold and clock pairs
+     - 0.85 / 1.11 V
+     - 0.90 / 1.11 V
+     - 0.80 / 1.11 V
+   * - divider sinks and preset sink
+     - 0.76 / 0.89 V
+     - 0.47 / 0.58 V
+     - 1.02 / 1.18 V
+   * - divider preset and dummy devices
+     - 0.90 / 0.91 V
+     - 0.95 / 0.98 V
+     - 0.85 / 0.86 V
+   * - retimer and mixer (receiver operating point, first cut)
      - 1.08 / 1.18 V
      - 1.10 / 1.20 V
      - 1.07 / 1.23 V
    * - bba
-     - 1.03 V
+     - 0.92 V
      - 1.20 V
-     - 1.14 V
-   * - trim_dac
-     - 1.01 V
-     - 1.10 V
-     - 1.20 V
+     - 1.12 V
+   * - trim_dac output pair, outputs at VCC - 0.7 V
+     - 0.97 V
+     - 0.93 V
+     - 1.02 V
    * - comparator
-     - 0.82 V
-     - 0.90 V
-     - 0.76 V
+     - 1.10 V
+     - 1.14 V
+     - 1.06 V
 
-The device classes inside each block were read from the block testbenches in benches/blocks at the
-three corners. The largest values are the lo_buffer output followers (1.29 V at fast_hot with
-LOHOLD high), the divider clock pair (0.99 V at
-slow_cold), the bba CMFB sense pair (1.20 V at slow_cold), the trim_dac output cascodes (1.27 V at
-fast_hot with the outputs 0.7 V under VCC) and the comparator input pair (1.14 V at slow_cold). The
-largest V_CE at any instant in the whole-receiver RF runs of the last `make test` was 1.38 V (lo10g
-and lo8g, slow_cold), against 1.29 V before the hold-stack cascode bias was lowered. The device
-that takes it has not been read out yet.
+The largest V_CE at any instant in the whole-receiver runs on the extracted core is taken by
+xdut.xlo_buffer.xqh2n, the upper cascode of the hold stack on the idle input, whose collector is
+the clock input node and carries the clock swing while LOHOLD is low: 1.33 V at tt, 1.34 V at
+slow_cold and 1.32 V at fast_hot (lo10g, printed as vce_worst, run on the extracted core before
+the final sign-off). That leaves 0.16 V of margin to the 1.5 V limit. The same device took the first cut's 1.38 V
+at slow_cold: lo10g on the first-cut netlist, rerun with the probe include that names the worst
+device, gives 1.385 V on xqh2n there. Its emitter sits one V_BE under the upper hold bias, which
+now rests on a diode and stands higher.
 
-3. Run times
+3. Running offset and skews with mismatch
+=========================================
+
+offset10g runs the lo_buffer, the divider, the extracted core, both bbas and the comparators that
+load them with mismatch, at a 10 GHz LO with the antenna idle, for 8.2 ns. The running offset is the
+mean of each bba output over 40 whole LO periods from 4 ns, by which time the baseband has settled
+(it is flat to 0.1 mV from 2 ns on). The window edges are the mid-swing crossings at the four quad
+bases, averaged over the same periods. A second set of baseband paths and bbas of the same sample
+gives the I and Q transimpedance at 100 MHz in an AC run, since at any operating point the quad
+conducts as four diodes and would shunt the core's own baseband nodes. The table below summarises
+`make offset10g` (30 fixed seeds at tt) on the final netlist, with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Range over 30 seeds
+   * - running offset I
+     - 16.6 mV
+     - 26.7 mV
+     - -35.8 to 74.5 mV
+   * - running offset Q
+     - 1.7 mV
+     - 25.6 mV
+     - -61.9 to 51.6 mV
+   * - window widths P0, P90, P180, P270
+     - 25.5 to 26.2 ps
+     - 1.60 to 1.90 ps
+     - 21.8 to 32.2 ps
+   * - rise of P90, P180, P270 after P0
+     - 25.2, 49.9, 75.3 ps
+     - 1.67, 0.60, 1.79 ps
+     - 21.9 to 80.2 ps
+   * - I and Q baseband gain ratio at 100 MHz
+     - 0.00 dB
+     - 0.053 dB
+     - -0.08 to 0.13 dB
+   * - I and Q baseband phase difference at 100 MHz
+     - -0.01 deg
+     - 0.14 deg
+     - -0.34 to 0.28 deg
+   * - LO ripple at the comparator filter nodes
+     - 0.013 mV
+     - 0.0002 mV
+     - 0.013 to 0.014 mV
+
+The untrimmed running offset reaches 97 mV at 3 sigma about the mean (I). The trim DAC spans
+about +-200 mV at the bba output at tt, 2.1 times that, so the DAC was not resized; the plan asks
+for at least 1.5 times. Its span follows VDDL and falls to about +-165 mV at slow_cold. An earlier
+30-seed run, on the schematic core and the first-cut divider, gave 107 mV at 3 sigma.
+
+The window edges spread twice as far as in that earlier run, whose widths and rises had sigmas of
+0.76 to 0.92 ps. The CKB-timed edges (rise of P90 and P270) spread most. The likely cause is the
+drawn clock load, 81 fF on each of CK and CKB with 43 fF between them against the 20 fF estimated,
+which slows the clock edges at the retimer's lower pairs so that their offsets turn into more time;
+this has not been confirmed by a run yet. A first estimate of the image rejection from these edges
+and baseband ratios, taking each path's fundamental from its window's centre and width, gives
+17.6 dB for the worst of the 30 seeds and 31.5 dB for the median. That puts the model's 25 dB row
+(irr_model, every sample) at risk, and the item stands in signoff/pending. The model's own figure
+comes with model_mc.
+
+4. Drawn core
+=============
+
+layout/core.py draws the retimer and the mixer as one cell of 246 by 207 um (50 852 um2), placing
+the kit's npn13G2, rppd and cmim PCells and its own straight wires and vias. The four quad devices
+sit in a 2 by 2 square about the emitter star with P0 and P180 on one diagonal, and one quadrant
+(C_LO, R_FB, AND gate, driver, R_BB and C_BB) is drawn once and placed four times by mirroring about
+both axes. CK and CKB rise from the south edge beside M, MB, S and SB and split in an H. The script
+checks its own spacing per net and exits with an error on a clash. `signoff run
+signoff/core.toml` reports zero DRC errors, an LVS match (83 devices, 13 ports) and the extracted
+wiring below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted capacitance
+     - Schematic estimate
+   * - P0, P90, P180, P270
+     - 7.9 fF each
+     - 20 fF
+   * - BIP, BIN, BQP, BQN
+     - 36 to 37 fF
+     - 15 fF in the core, 20 fF between blocks
+   * - emitter star
+     - 64.6 fF
+     - 40 fF
+   * - CK, CKB
+     - 81 fF each, 43 fF of it between them
+     - 20 fF in the retimer
+   * - M, MB, S, SB
+     - 61 to 63 fF
+     - 20 fF between blocks
+
+The extracted core gives 0.12 dB less tone at its baseband nodes than the schematic with its wire
+estimates (core10g at tt), and a running offset of 1.8 mV on I that the schematic does not have,
+which the calibration removes. core10g gives 50.9, 70.8 and 70.4 dB of image rejection at tt,
+slow_cold and fast_hot on the extracted core.
+
+Sensitivity runs on an earlier revision of the extracted core at tt set the planted layout fault.
+One R_BB drawn a third too long moved the I gain by only 0.05 dB (image rejection 48.9 to 39.8 dB),
+because the baseband node follows the sampled RF voltage, and 20 fF more on the P0 wire gave
+43.1 dB. No plausible slip of a resistor or a wire pulls the row under 30 dB, so the planted fault
+is a wrong connection: the data inputs of the P270 gate swapped in the script's phase table. DRC
+stays clean, LVS fails, and core_irr falls to 0 dB at every corner.
+
+5. Crossed corners
+==================
+
+Each block's shortest bench was run once outside sign-off at the crossed corners of
+tools/block_corner.py: slow_cold_hv (ss, -40 C, 3.6 V, 1.32 V), fast_hot_lv (ff, 85 C, 3.0 V,
+1.08 V), and typical MOS with the resistor, capacitor and HBT corners at wcs (tt_wcs) and at bcs
+(tt_bcs). The table below gives the main figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and bench
+     - slow_cold_hv
+     - fast_hot_lv
+     - tt_wcs
+     - tt_bcs
+   * - lo_buffer with divider (lo_buffer_tb): CK swing, held S, V_CE held / running peak
+     - 0.418 V, low, 1.38 / 1.45 V
+     - 0.343 V, low, 1.17 / 1.21 V
+     - 0.362 V, low, 1.28 / 1.34 V
+     - 0.400 V, low, 1.27 / 1.31 V
+   * - divider (divider_tb, 20 GHz clock): swing, current, V_CE peak
+     - 0.375 V, 9.29 mA, 1.05 V
+     - 0.312 V, 9.06 mA, 0.92 V
+     - 0.323 V, 8.11 mA, 0.97 V
+     - 0.361 V, 10.40 mA, 0.97 V
+   * - extracted core (core10g): image rejection, I tone at the core nodes
+     - 65.8 dB, 4.09 mV
+     - 72.7 dB, 3.61 mV
+     - 71.6 dB, 3.76 mV
+     - 55.2 dB, 4.00 mV
+   * - bba (bba_tb): gain, -3 dB frequency, input 1 dB compression
+     - 11.63 dB, 293 MHz, 423 mV
+     - 11.63 dB, 412 MHz, 308 mV
+     - 11.49 dB, 284 MHz, 398 mV
+     - 11.77 dB, 427 MHz, 333 mV
+   * - trim_dac (trim_dac_tb): full scale, DNL at the carry, V_CE
+     - +-52 uA, -0.05 LSB, 1.16 V
+     - +-48 uA, -0.07 LSB, 0.79 V
+     - +-45 uA, -0.06 LSB, 0.98 V
+     - +-56 uA, -0.05 LSB, 0.97 V
+   * - comparator (comparator_tb): decisions, delay, V_CE, highest MOS node
+     - correct, 0.84 ns, 1.11 V, 1.55 V
+     - correct, 1.10 ns, 1.10 V, 1.21 V
+     - correct, 1.00 ns, 1.10 V, 1.38 V
+     - correct, 0.96 ns, 1.10 V, 1.38 V
+
+Every block works at every crossed corner. Two figures leave their budget at slow_cold_hv, where
+the bipolar supply is high and V_BE is largest. The held CKB output follower of the lo_buffer
+stands 1.38 V static against the 1.3 V budget, and the upper hold-stack cascode peaks at 1.45 V
+with the clock running, under the 1.5 V limit by 0.05 V. Both stand in signoff/pending with their
+figures. The bba's feedback pole leaves the planned 300 to 400 MHz at tt_wcs and tt_bcs, as it
+does at the locked extremes, following the rppd and cap_cmim corners. The comparator's latch nodes
+overshoot VDDL to 1.55 V at its reset edge at slow_cold_hv.
+
+6. Run times
 ============
 
-Each bench's CPU time on one thread of this machine is listed below, from single runs at tt made
-with `signoff sim` while designing. The RF runs exceed the 4 minute aim (section 4, item 8).
+Each bench's CPU time on one thread is listed below, from single runs at tt made with `signoff sim`
+while designing. The machine was shared by several runs, which moves these times by up to 30%, so
+only runs made side by side were compared for a design choice.
 
 .. list-table::
    :header-rows: 1
@@ -110,20 +309,29 @@ with `signoff sim` while designing. The RF runs exceed the 4 minute aim (section
      - CPU at tt
      - Note
    * - lo10g
-     - 7.7 min
-     - 15 ns at 1 ps, KLU, 409 HBTs
+     - 2.0 to 3.3 min
+     - 15 ns at 1 ps, KLU, 283 HBTs, extracted core (first cut 7.7 min)
    * - lo8g
-     - 13.7 min
-     - 30 ns at 1 ps, blocker on from 15 ns
+     - 5.5 min
+     - 30 ns at 1 ps, blocker on from 15 ns, extracted core, under full load (first cut 13.7 min)
    * - lo5g
-     - not timed alone
-     - 15 ns at 1 ps, as lo10g
+     - as lo10g
+     - 15 ns at 1 ps
+   * - all nine RF runs
+     - 29.2 min in all
+     - lo5g, lo8g and lo10g at three corners, extracted core, four at a time
    * - cal
-     - 1.9 min a seed
+     - 0.7 to 0.9 min a seed
      - 420 ns, LOHOLD high, three seeds
    * - ripple5g
-     - 2.8 min
-     - 7 ns at 1 ps
+     - 2.1 min
+     - 7 ns at 1 ps, at fast_hot
+   * - offset10g
+     - 1.5 min a seed
+     - 8.2 ns transient and two AC points, 30 seeds in 24 min of wall time on two cores
+   * - core10g
+     - 0.7 to 0.9 min
+     - 15 ns at 1 ps, extracted core with the schematic LO chain and both bbas
    * - bba_loop
      - 5 s
      - AC, two source states
@@ -131,7 +339,7 @@ with `signoff sim` while designing. The RF runs exceed the 4 minute aim (section
      - 10 s
      - four frozen states
 
-4. Design failures
+7. Design failures
 ==================
 
 The failures met in this first cut are listed below with their cause and fix.
@@ -158,14 +366,16 @@ The failures met in this first cut are listed below with their cause and fix.
    so the power-up word is mid-scale. IRR at 10 GHz is now 67 dB.
 7. The held divider started on the unstable balance of its latches in the cal bench, and the first
    CALCLK edge made it resolve, which counted as two LO edges. Neither .nodeset (ignored) nor .ic
-   (no operating point at slow_cold) served, so the cal bench counts LO edges from the release of
-   RSTN, after the divider has settled.
-8. The RF runs take 7.7 to 13 minutes of CPU against an aim of 4. The trim DACs and comparators
-   hold 320 of the 409 HBTs and all of the PSP MOS devices, and although they are static in the RF
-   runs, each of them is evaluated at every 1 ps step. A run of the RF path alone took 1.2 minutes,
-   and the trim DACs alone added 3 minutes. Tighter tolerances cost more: reltol of 1e-4 took 13
-   minutes for lo10g and changed the gain by 0.02 dB, so the default is kept, and KLU took the run
-   from 8.5 to 5.6 minutes with the same figures. Not fixed yet.
+   (no operating point at slow_cold) served, so the first cut counted LO edges only from the
+   release of RSTN. The divider's LOHOLD preset (item 13) removed the cause, and edges are counted
+   from t = 0 again.
+8. The RF runs took 7.7 to 13 minutes of CPU against an aim of 4. The trim DACs and comparators
+   held 320 of the 409 HBTs and all of the PSP MOS devices, and although they are static in the RF
+   runs, each of them was evaluated at every 1 ps step. Tighter tolerances cost more (reltol of
+   1e-4 took 13 minutes for lo10g and changed the gain by 0.02 dB), and KLU took the run from 8.5
+   to 5.6 minutes with the same figures. A 2 ps step cut lo8g from 10.2 to 6.6 minutes at tt but
+   moved its gain by 0.09 dB, more than the 0.05 dB allowed, so the step stays at 1 ps. The new trim
+   DAC (item 19) brought each RF run under 6 minutes.
 9. The lo8g deck first ran its blocker case as a second transient after reset, and d_cosim could not
    load the logic again ('mismatched co-simulator input counts'). The blocker now starts at 15 ns in
    one 30 ns run.
@@ -174,20 +384,68 @@ The failures met in this first cut are listed below with their cause and fix.
     sources now restore the running-average currents, and a bench capacitor stands in for the
     coupling capacitor. The estimate is still 22.5 dB at tt against the 10 dB stretch row, and the
     frozen-switch method itself is not yet checked against a known case.
-11. LO ripple at the comparator inputs is 1.0 to 2.5 mV at a 5 GHz LO (ripple5g, all corners), against the
-    project's own 1 mV row. The bba output carries 25 mV of ripple and the 40 MHz input filter
-    should leave 0.2 mV, so part of the ripple reaches the filter node by another path. Not fixed
-    yet.
+11. LO ripple at the comparator inputs read 1.0 to 2.5 mV at a 5 GHz LO (ripple5g, all corners),
+    against the project's own 1 mV row. The bench took the peak-to-peak from 5 to 7 ns, while the
+    comparator's input filter (time constant 4 ns) was still settling from the step that the LO's
+    start puts on the baseband, so the slope was read as ripple. The ripple is now the LO-harmonic
+    content over 20 whole periods, fitted together with a cubic trend (benches/ripple.py). It reads
+    0.08 to 0.37 mV over the corners, which is the 14 to 46 mV of bba ripple divided by the filter's
+    attenuation at 5 GHz, so no other path reaches the filter node.
 12. The LOHOLD switch was first a saturated npn13G2, and at slow_cold the solver stalled on it
     ('timestep too small') in two of three calibration runs, with and without self-heating. An
     sg13_lv nmos now switches the hold current, since LOHOLD is a VDDL-level input.
-13. With the receiver held, the cal bench stalls ('timestep too small') near the first CALCLK edge
-    at slow_cold and fast_hot in some seeds, each time on a weakly conducting lo_buffer device (the
-    OFF cascode, a hold-stack device or an input follower). The stack cascode bias was lowered to
-    VCC - 0.8 V so no hold device saturates, and the default solver replaced KLU in this bench. One
-    fast_hot seed then ran with 100 ps steps at most, and slow_cold still stalled. Not fixed yet.
+13. With the receiver held, the cal bench stalled ('timestep too small') near the first CALCLK edge
+    at slow_cold and fast_hot in some seeds, each time on a weakly conducting lo_buffer device. The
+    held divider sat on the balance of its slave latch, and the first disturbance tipped it. The
+    LOHOLD preset of the divider (section 1) gives the held slave one state, and all nine cal runs
+    now finish with no LO edge counted from t = 0.
+14. The first divider preset steered the slave hold tail with a device whose base came from an
+    inverter, a two-HBT stack and a 5 kohm pull-up. It held correctly, but gmin and source stepping
+    failed in most fast_hot seeds, because the stepping formed the latch's second state before the
+    force node settled and then ran into a fold. The preset now takes its drive from stiff nodes
+    only (the LOHOLD gate, the slave top, CK and the sink bias), so it is present from the first
+    stepping point.
+15. .ic on the divider outputs made the slow_cold operating point fail for every design tried,
+    the first cut included, and .nodeset did not help. The cal bench uses neither.
+16. An nmos in series with the slave's sink degeneration, to open the slave tail when held, cut the
+    running tail by about 110 ohm of channel at 1.0 to 1.2 V of gate drive, and the divider stopped
+    dividing at slow_cold. Wider switches failed the held operating point at fast_hot. The slave
+    tail is left as it was, and the preset has its own 10 um switch.
+17. The upper hold-stack cascode was forward biased (V_BC +0.18 V) when held at fast_hot, because
+    the hold current followed 0.6 VCC - V_BE. The bias string now rests on a diode, and V_BC is
+    +0.006 to +0.08 V.
+18. Image rejection at 10 GHz fell from 60 to 53 dB with the preset in place. Its 20 uA keep-alive
+    lowered the S and SB common mode by about 3 mV against M and MB. The M and MB dummies now carry
+    the same 20 uA, and lo10g gives 64 to 68 dB.
+19. The first trim DAC held 69 HBTs and 50 MOS devices, which the RF runs evaluated at every 1 ps
+    step although they are static there. It is now an R-2R ladder of 25 kohm rppd units, driven leg
+    by leg from wide inverters, whose voltage one degenerated HBT pair turns into the differential
+    trim current. The code steps rest on the ladder alone, and the pair's mismatch moves only the
+    offset and the full scale. lo10g fell from 289 to 198 s of CPU and lo8g from 428 to 267 s, run
+    side by side on copies of one deck.
+20. The ladder driven straight from the logic buffers (about 1.3 kohm) pulled the major carry by
+    -0.44 LSB, and inverters of 20/8 um still gave -0.28 LSB. Each leg has its own 80/32 um
+    inverter of about 100 ohm, and the carry is -0.06 LSB.
+21. Ladder units of 250 kohm settled with a time constant near 100 ns through their body
+    capacitance, and a 127 to 128 step was still 1.6 LSB off after 290 ns, against 30 ns per SAR
+    trial. Units of 25 kohm settle to 0.01 LSB within 20 ns.
+22. With self-heating on in the DAC's output pair, the held receiver's operating point failed at one
+    mismatch seed. The pair devices take at most 65 uW each and warm by under 0.8 K, so self-heating
+    is switched off there (full scale moves by 0.1%). The comparator's 80 input instances take
+    about 0.03 K each and have it off too. Halving the comparator's second stage raised its offset
+    from 0.60 to 0.69 mV over six seeds and was undone.
+23. The first core layout had 68 Metal2 and Metal3 notch errors, where 0.3 um wires joined 0.4 um
+    via pads less than 0.21 um apart on the same net. Wires are now as wide as the pads, and vias
+    of one net stand 0.6 um apart.
+24. The first extracted core showed 5.1 mV of running offset on I at tt, where the schematic shows
+    none. The data stems ran beside the clock pair, so S and M took about 8 fF more clock coupling
+    than SB and MB. The data pairs now keep 2 um from the clock pair, CK-to-S coupling is 2.8 fF,
+    and the offset 1.8 mV.
+25. Regenerating the V_CE probe include was left out after the DAC's inner nodes changed, and the
+    RF decks stopped with 'RHS invalid' on the removed nodes. A test now regenerates the include
+    and compares it with the committed one, and checks that its flat cells are the drawn ones.
 
-5. Block figures
+8. Block figures
 ================
 
 The figures below come from the block testbenches in benches/blocks (schematic), run at each corner
@@ -201,9 +459,13 @@ with `make block BLOCK=name CORNER=corner`.
      - slow_cold
      - fast_hot
    * - divider, current and swing at 20 GHz clock
-     - 9.1 mA, 0.35 V
-     - 7.1 mA, 0.30 V
-     - 11.6 mA, 0.40 V
+     - 9.17 mA, 0.34 V
+     - 7.13 mA, 0.29 V
+     - 11.75 mA, 0.40 V
+   * - lo_buffer, CK swing and held state
+     - 0.38 V, S low
+     - 0.32 V, S low
+     - 0.45 V, S low
    * - bba, gain at 100 MHz and -3 dB frequency
      - 11.65 dB, 345 MHz
      - 11.55 dB, 289 MHz
@@ -212,18 +474,23 @@ with `make block BLOCK=name CORNER=corner`.
      - 360 mV
      - 346 mV
      - 367 mV
-   * - trim_dac, full scale and DNL
-     - +-50 uA, 0.01 LSB
-     - +-38 uA, 0.11 LSB
-     - +-64 uA, 0.03 LSB
+   * - trim_dac, full scale and LSB at the bba output
+     - -50.7 / +49.3 uA, 1.57 mV
+     - -42.1 / +40.9 uA, 1.30 mV
+     - -61.3 / +59.8 uA, 1.90 mV
+   * - trim_dac, DNL at the major carry and INL
+     - -0.06, 1.36 LSB
+     - -0.07, 1.54 LSB
+     - -0.06, 1.24 LSB
    * - comparator, delay after the falling edge
      - 0.98 ns
      - 1.38 ns
      - 0.80 ns
 
 The bba -3 dB frequency leaves the plan's 300 to 400 MHz at slow_cold and fast_hot, following the
-rppd and cap_cmim corners. The comparator offset was 0.60 mV rms over six fixed seeds at tt, and the
-trim_dac DNL at the major carry 0.22 LSB rms over ten seeds. The divider bench has a perfectly
-symmetric clock, so its quadrature error reads 0; about 0.2 degrees follow from each mV of clock
-duty error. The comparator's MOS nodes overshoot VDDL by 0.14 to 0.21 V at the reset edge, and
-its input range was run from VCC - 0.7 V to VCC - 1.4 V only.
+rppd and cap_cmim corners. The comparator offset is 0.60 mV rms over six fixed seeds at tt (worst
+1.00 mV). The trim_dac DNL at the major carry is 0.11 LSB rms over ten seeds at tt (worst 0.27
+LSB), and each step settles to within 0.2 LSB in 20 ns. Its full scale follows VDDL. The divider
+bench has a perfectly symmetric clock, so its quadrature error reads 0; about 0.2 degrees follow
+from each mV of clock duty error. The comparator's MOS nodes overshoot VDDL by 0.14 to 0.23 V at
+the reset edge, and its input range was run from VCC - 0.7 V to VCC - 1.4 V only.

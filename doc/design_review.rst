@@ -123,8 +123,8 @@ shows it, where the part exists.
      - A 40 MHz RC low-pass ahead of each comparator preamplifier, with the strobe 30 ns after each
        trial code. The model is to add the sampled ripple from a 5 GHz LO-running bench to its
        decisions.
-     - cal_ripple row of the project (ripple5g bench, 1.0 to 2.5 mV over the corners against 1 mV,
-       open); model part pending
+     - cal_ripple row of the project (ripple5g, 0.08 to 0.37 mV over the corners once read as
+       LO-harmonic content, see DR16); model part pending
    * - DR13
      - The LO-running offset bench of the plan holds only mixer and bba, so the window-width error
        from retimer mismatch (about 0.5 ps at 1 sigma, 170 mV at 3 sigma at the output) is missed
@@ -132,7 +132,9 @@ shows it, where the part exists.
      - Costs a row
      - The LO-running offset bench must hold lo_buffer, divider and retimer with mismatch. The DAC
        range is set from its result, and the model's SAR clips at that range.
-     - model_mc (not yet built, pending)
+     - offset10g holds lo_buffer, divider, the extracted core, the bbas and the comparators with
+       mismatch; 30 seeds at tt give 97 mV at 3 sigma against the DAC's +-200 mV (design notes);
+       model_mc not yet built
    * - DR14
      - The trim holds only at the LO frequency used at reset. The window-width offset scales with
        the LO frequency, so codes found at 5 GHz leave about 29 mV at 10 GHz.
@@ -140,3 +142,79 @@ shows it, where the part exists.
      - The port table and the datasheet state that RSTN must be pulsed, with the antenna port idle
        and the new clock settled, after every change of LO frequency.
      - README port table (read, no run needed)
+
+4. Findings of the third review
+===============================
+
+The first cut was read as netlists and waveforms, and the plan for the drawn core, the model and
+the logic was read against the specification. The findings DR15 to DR22 are listed in the table
+below. Covers that belong to the model and the calibration logic's own bench are marked not yet
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR15
+     - Three of nine cal runs stopped ('timestep too small') near 10.2 ns on a weakly conducting
+       lo_buffer device, when the first CALCLK edge tipped the held divider off the balance at
+       which the operating point had left it.
+     - Blocks the specification
+     - LOHOLD also switches a preset path in the divider that sinks about one tail current from S,
+       so the held slave latch has one state. The lo_buffer's hold bias rests on a diode, and every
+       held lo_buffer device keeps a forward bias and at least 15 uA, save the pair's OFF device.
+     - calibration at every corner and seed, 0.5 to 2.6 mV with no LO edge counted from t = 0
+       (schematic runs); the SAR fault's catch
+   * - DR16
+     - ripple5g read the comparator filter's settling (time constant 4 ns) as ripple: 2.47 mV in
+       the 5 to 7 ns window at fast_hot against 0.39 mV once settled.
+     - Costs a row
+     - The ripple is the LO-harmonic content over whole periods, fitted together with a cubic
+       trend (benches/ripple.py, with tests of a known ripple on a known slope).
+     - cal_ripple (ripple5g); 0.37 mV at fast_hot, schematic
+   * - DR17
+     - The model was to add the ripple at the comparator to each decision, but no LO-running bench
+       held a comparator.
+     - Costs a row
+     - The comparators load the bba in offset10g, which prints the LO ripple at each filter node.
+     - offset10g (30 samples, make target); model_mc not yet run
+   * - DR18
+     - The quad device's g_m at the operating point is a quarter of its g_m in its window, which
+       puts the model's gain 0.54 dB low.
+     - Costs a row
+     - The model takes g_m and beta at the ON current.
+     - model_gain (not yet run, model pending)
+   * - DR19
+     - The two-stage reset synchroniser moves CALDONE by two CALCLK cycles, past the cal bench's
+       residual window.
+     - Costs a row
+     - The cal bench runs to about 520 ns and averages from 40 ns after CALDONE, every measure
+       guarded.
+     - calibration (not yet run, comes with the synchroniser)
+   * - DR20
+     - A longer P wire moves one edge by about 0.07 ps per fF, so no drawable slip of it pulls
+       core_irr under 30 dB.
+     - Costs the layout fault
+     - Sensitivity runs on the extracted core confirmed it (20 fF more on P0 gave 43.1 dB) and showed
+       that one R_BB a third too long moves the I gain by only 0.05 dB, since the baseband node
+       follows the sampled RF voltage. The planted slip is a swapped data pair of the P270 gate in
+       the layout script, which DRC passes and core_irr and LVS fail.
+     - layout fault of signoff/core.toml at every corner
+   * - DR21
+     - The CI budget summed to 264 CPU minutes, and the SAR fault reran nine cal transients.
+     - Misses the 30 minute aim
+     - RF runs at most 6 min of CPU each; offset10g about 8 ns; the SAR fault moves to the logic
+       bench with the next delivery step.
+     - CPU time of each bench and the CI wall time, in the design notes and the README
+   * - DR22
+     - The frozen-switch noise estimate is 21.4 to 23.3 dB, led by the bba input resistors, the
+       tail sink and the ON path's R_FB.
+     - Minor (stretch row)
+     - The model prints its noise factor term by term beside the estimate; a noise redesign is
+       later work.
+     - nf (stretch); the model's NF not yet run

@@ -39,7 +39,7 @@ The ports of circuits/receiver.sp are listed below.
 |---|---|---|---|
 | RF | in | VCC | antenna port, 50 ohm, AC-coupled through 5.2 pF |
 | CLKP, CLKN | in | VCC | clock at 2 fLO (10 to 20 GHz), 100 ohm differential, AC-coupled |
-| LOHOLD | in | VDDL | high holds the LO static by unbalancing the lo_buffer input by 0.33 to 0.5 V; a MOS gate, no DC current |
+| LOHOLD | in | VDDL | high holds the LO static: it unbalances the lo_buffer input by 0.33 to 0.45 V and presets the divider (S low); MOS gates, no DC current |
 | IP, IN, QP, QN | out | VCC | baseband outputs, each to drive 0.5 pF |
 | CALCLK | in | VDDL | 50 MHz calibration clock |
 | RSTN | in | VDDL | reset, active low; the offset search starts when it rises |
@@ -52,30 +52,38 @@ with the antenna port idle and the new clock settled, after every change of LO f
 
 ## 3 Results
 
-The figures below come from the schematic (no layout is drawn yet). They are the worst over the
-three corners from one `make test` run on a clean clone, whose report is
-build/signoff/divqn/report.json and spec/table.md beside it. That run ended SIGNOFF OPEN, and the
-rows not met stand in signoff/pending.
+The core (retimer and mixer) is drawn and extracted, and every RF row runs on the extracted core
+with the other blocks as schematics. The table below gives the worst figure over the three corners
+of each row, on the schematic and on the extracted core, from two runs of `signoff sim` on the
+same netlists. The schematic column is the last run before the layout took over
+(`signoff sim signoff/divqn.toml lo5g lo8g lo10g --corner tt,slow_cold,fast_hot --schematic`),
+whose core is the LVS schematic without the wire estimates. The extracted column is the same
+command without `--schematic`. Power is a typical-corner row. The other rows come from the runs
+named beside them, all with the extracted core.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| gain_5g | at least 12 dB | 14.72 dB | lo5g, fast_hot |
-| gain_10g | at least 12 dB | 13.53 dB | lo10g, slow_cold |
-| blocker_loss | at most 1 dB | 0.35 dB | lo8g, fast_hot |
-| s11 | at most -7 dB | -10.63 dB | lo8g, slow_cold |
-| irr | at least 30 dB | 60.1 dB | lo10g, tt |
-| power | at most 260 mW | 217.9 mW | lo10g, tt |
-| vce_max | at most 1.5 V | 1.38 V | lo10g, slow_cold |
-| vce_max_blocker | at most 1.5 V | 1.38 V | lo8g, slow_cold |
-| function_tt, function | at most 10 deg | 0.17 deg | lo8g, slow_cold |
-| calibration | at most 6 mV | 2.41 mV at tt; no value in 3 of 6 seeds at slow_cold and fast_hot | cal, three seeds, mismatch |
-| bba_pm_dm | at least 45 deg | 81.1 deg | bba_loop, fast_hot |
-| bba_pm_cm | at least 45 deg | 82.3 deg | bba_loop, fast_hot |
-| nf (stretch) | at most 10 dB | 23.3 dB, an estimate | noise, fast_hot |
-| cal_ripple (project row) | at most 1 mV | 2.47 mV | ripple5g, fast_hot |
+| Row | Limit | Schematic, worst | Extracted core, worst | Where |
+|---|---|---|---|---|
+| gain_5g | at least 12 dB | 15.10 dB | 14.70 dB | lo5g, fast_hot |
+| gain_10g | at least 12 dB | 14.24 dB | 13.30 dB | lo10g, slow_cold |
+| blocker_loss | at most 1 dB | 0.31 dB | 0.39 dB | lo8g, slow_cold |
+| s11 | at most -7 dB | -11.72 dB | -10.07 dB | lo8g, slow_cold |
+| irr | at least 30 dB | 61.4 dB | 64.3 dB | lo10g, tt |
+| power | at most 260 mW | 218.4 mW | 218.6 mW | lo10g, tt |
+| vce_max | at most 1.5 V | 1.343 V | 1.343 V | lo10g, slow_cold, xlo_buffer.xqh2n |
+| vce_max_blocker | at most 1.5 V | 1.343 V | 1.343 V | lo8g, slow_cold, xlo_buffer.xqh2n |
+| function_tt, function | at most 10 deg | 0.10 deg | 0.06 deg | lo8g |
+| core_irr | at least 30 dB | | 50.9 dB | core10g, tt (`signoff run signoff/core.toml`) |
+| calibration | at most 6 mV | | 2.64 mV | cal, slow_cold, seed 1 of 3 (`signoff sim ... cal`, each corner) |
+| cal_ripple (project row) | at most 1 mV | 0.37 mV | | ripple5g, fast_hot, before the layout |
+| bba_pm_dm, bba_pm_cm | at least 45 deg | 81.8, 83.0 deg at tt | | bba_loop, holds no core |
+| nf (stretch) | at most 10 dB | 21.4 to 23.3 dB, an estimate | | noise, first cut |
 
-The model, model_mc, logic and flow rows are not built yet. The calibration search ended 0.31 us
-after the release of RSTN in every seed that ran.
+The extracted core costs 0.4 to 0.8 dB of conversion gain against its LVS schematic (0.12 dB
+against the schematic with its wire estimates, core10g), mostly through the clock and baseband
+wiring (doc/design_notes.rst, section 4). The calibration ended 0.31 us after the release of RSTN
+in every seed, with no LO edge while held. The model, model_mc, logic and flow rows are not built
+yet and stand in signoff/pending with the other open items. The whole sign-off of both
+configurations, `make test`, is what CI runs; its log gives every figure at every corner.
 
 ## 4 Use
 
@@ -83,15 +91,18 @@ Two commands are provided.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the calibration logic and simulates the receiver at typical, printing the figures of lo8g, lo5g and lo10g |
-| `make test` | the CI job: builds everything, runs the project's tests, runs `signoff run` on signoff/divqn.toml and prints signoff/pending |
+| `make` | builds the calibration logic and the core's layout, and simulates the receiver at typical with lo8g, lo5g and lo10g side by side |
+| `make test` | the CI job: builds everything, runs the project's tests, runs `signoff run` on signoff/divqn.toml and signoff/core.toml side by side and prints signoff/pending |
 
-`make block BLOCK=divider CORNER=slow_cold` runs one block testbench of benches/blocks at one corner.
+`make block BLOCK=divider CORNER=slow_cold` runs one block testbench of benches/blocks at one corner
+(also at the crossed corners slow_cold_hv, fast_hot_lv, tt_wcs and tt_bcs of tools/block_corner.py).
+`make offset10g` runs the running-offset bench at 30 fixed mismatch seeds at tt and prints its
+statistics, and `make probes` regenerates the V_CE probe include after a circuit changes.
 
 The project needs ngspice 45 with the d_cosim model and Icarus Verilog (ivlng), the IHP SG13G2 kit
-under $PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the sign-off command of this
-workplace. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The whole `make test`
-run took 1491 s (25 minutes) of wall time on 8 cores, and the CI log prints the figure of each run.
+under $PDK_ROOT, KLayout with its Python module ($PYTHON_EXE), Magic and Netgen, Python 3 with
+numpy and pytest, and `signoff`, the sign-off command of this workplace. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The whole `make test`
+run prints its wall time at the end, and its log gives the figure of each run.
 
 ## 5 Files
 
@@ -100,9 +111,10 @@ The source tree is laid out as below.
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, core.sp (retimer and mixer) and receiver.sp (the IP) |
+| layout/core.py | the core's layout script (klayout.db); it writes build/core/core.gds and doc/core_layout.png |
 | rtl/cal_sar.sv | offset search logic |
-| benches/ | sign-off decks, tone.py (tone analysis of the RF decks), blocks/ (block testbenches) |
-| tools/ | the V_CE probe generator of the RF decks and the corner files of the block testbenches |
+| benches/ | sign-off decks, their shared stimulus (rf_bench.inc) and generated V_CE probes (vce_probes.inc), the post scripts tone.py, ripple.py, offset.py and core10g.py, and blocks/ (block testbenches) |
+| tools/ | the V_CE probe generator, the corner files of the block testbenches and the mismatch statistics of `make offset10g` |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code and the planted faults |
 | doc/ | design notes and the design review table |
