@@ -179,16 +179,19 @@ conducts as four diodes and would shunt the core's own baseband nodes. The table
      - 0.0002 mV
      - 0.013 to 0.014 mV
 
-The untrimmed running offset reaches 97 mV at 3 sigma about the mean (I). The trim DAC spans
-about +-200 mV at the bba output at tt, 2.1 times that, so the DAC was not resized; the plan asks
-for at least 1.5 times. Its span follows VDDL and falls to about +-165 mV at slow_cold. An earlier
-30-seed run, on the schematic core and the first-cut divider, gave 107 mV at 3 sigma.
+The untrimmed running offset reaches 97 mV at 3 sigma about the mean (I). The same 30 seeds run
+with the core's LVS schematic in place of its layout (`signoff sim ... offset10g --samples 30
+--schematic`, with the base probes named hierarchically) give 101 mV on I and 113 mV on Q, whose
+worst seed reads -138 mV. The trim DAC spans about +-200 mV at the bba output at tt, at least 1.8
+times the larger figure, so the DAC was not resized; the plan asks for at least 1.5 times. Its span
+follows VDDL and falls to about +-165 mV at slow_cold, where no 30-seed run has been made.
 
-The window edges spread twice as far as in that earlier run, whose widths and rises had sigmas of
-0.76 to 0.92 ps. The CKB-timed edges (rise of P90 and P270) spread most. The likely cause is the
-drawn clock load, 81 fF on each of CK and CKB with 43 fF between them against the 20 fF estimated,
-which slows the clock edges at the retimer's lower pairs so that their offsets turn into more time;
-this has not been confirmed by a run yet. A first estimate of the image rejection from these edges
+On the extracted core the window edges spread twice as far as on the schematic core of the same
+netlist, whose widths and rises have sigmas of 0.45 to 1.08 ps. The CKB-timed edges (rise of P90
+and P270) spread most. The drawn core is therefore the cause. The likely mechanism is its clock
+load, 81 fF on each of CK and CKB with 43 fF between them against the 20 fF estimated, which slows
+the clock edges at the retimer's lower pairs so that their offsets turn into more time; that has
+not been isolated by a run yet. A first estimate of the image rejection from the extracted edges
 and baseband ratios, taking each path's fundamental from its window's centre and width, gives
 17.6 dB for the worst of the 30 seeds and 31.5 dB for the median. That puts the model's 25 dB row
 (irr_model, every sample) at risk, and the item stands in signoff/pending. The model's own figure
@@ -338,6 +341,10 @@ only runs made side by side were compared for a design choice.
    * - noise
      - 10 s
      - four frozen states
+
+The whole `.ci/run` on a clean clone, both configurations side by side with their three planted
+faults, took 604 s of wall time on 8 cores (the first cut's took 1491 s). The receiver's spec
+check took 447 s of it and its faults 141 s, and the core's whole sign-off ran beside them.
 
 7. Design failures
 ==================

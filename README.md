@@ -58,8 +58,9 @@ of each row, on the schematic and on the extracted core, from two runs of `signo
 same netlists. The schematic column is the last run before the layout took over
 (`signoff sim signoff/divqn.toml lo5g lo8g lo10g --corner tt,slow_cold,fast_hot --schematic`),
 whose core is the LVS schematic without the wire estimates. The extracted column is the same
-command without `--schematic`. Power is a typical-corner row. The other rows come from the runs
-named beside them, all with the extracted core.
+command without `--schematic`, and the clean-clone run of `.ci/run` (`make test`) gave the same
+figures. Power is a typical-corner row. The rows below the function rows come from that clean-clone
+run, except the schematic ripple, which ripple5g gave before the layout.
 
 | Row | Limit | Schematic, worst | Extracted core, worst | Where |
 |---|---|---|---|---|
@@ -73,10 +74,10 @@ named beside them, all with the extracted core.
 | vce_max_blocker | at most 1.5 V | 1.343 V | 1.343 V | lo8g, slow_cold, xlo_buffer.xqh2n |
 | function_tt, function | at most 10 deg | 0.10 deg | 0.06 deg | lo8g |
 | core_irr | at least 30 dB | | 50.9 dB | core10g, tt (`signoff run signoff/core.toml`) |
-| calibration | at most 6 mV | | 2.64 mV | cal, slow_cold, seed 1 of 3 (`signoff sim ... cal`, each corner) |
-| cal_ripple (project row) | at most 1 mV | 0.37 mV | | ripple5g, fast_hot, before the layout |
-| bba_pm_dm, bba_pm_cm | at least 45 deg | 81.8, 83.0 deg at tt | | bba_loop, holds no core |
-| nf (stretch) | at most 10 dB | 21.4 to 23.3 dB, an estimate | | noise, first cut |
+| calibration | at most 6 mV | | 2.64 mV | cal, slow_cold, seed 1 of 3 |
+| cal_ripple (project row) | at most 1 mV | 0.37 mV | 0.36 mV | ripple5g, fast_hot |
+| bba_pm_dm, bba_pm_cm | at least 45 deg | | 81.1, 82.3 deg | bba_loop, fast_hot, holds no core |
+| nf (stretch) | at most 10 dB | | 22.6 to 24.7 dB, an estimate | noise, fast_hot worst (clean-clone run) |
 
 The extracted core costs 0.4 to 0.8 dB of conversion gain against its LVS schematic (0.12 dB
 against the schematic with its wire estimates, core10g), mostly through the clock and baseband
@@ -101,8 +102,10 @@ statistics, and `make probes` regenerates the V_CE probe include after a circuit
 
 The project needs ngspice 45 with the d_cosim model and Icarus Verilog (ivlng), the IHP SG13G2 kit
 under $PDK_ROOT, KLayout with its Python module ($PYTHON_EXE), Magic and Netgen, Python 3 with
-numpy and pytest, and `signoff`, the sign-off command of this workplace. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. The whole `make test`
-run prints its wall time at the end, and its log gives the figure of each run.
+numpy and pytest, and `signoff`, the sign-off command of this workplace. Only SIGNOFF PASS, the
+last line of `signoff run`, is signed off. The whole `.ci/run` on a clean clone with an empty HOME
+took 604 s of wall time on 8 cores, with signoff/divqn.toml ending SIGNOFF OPEN (every open item
+is in signoff/pending) and signoff/core.toml ending SIGNOFF PASS.
 
 ## 5 Files
 
