@@ -4,7 +4,6 @@
 # Image rejection at the drawn core's baseband nodes
 # ==========================================================================
 
-import os
 import sys
 from pathlib import Path
 
@@ -41,14 +40,7 @@ def figures(folder):
 
 
 def main():
-    try:
-        found = figures(os.environ.get("SIGNOFF_DIR", "."))
-    except tone.BadInput as error:
-        print(f"error: core10g.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return tone.report("core10g.py", figures)
 
 
 if __name__ == "__main__":

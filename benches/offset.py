@@ -6,7 +6,6 @@
 """Reads offset.dat from offset10g and prints its figures as 'name = value'."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -91,15 +90,7 @@ def main(argv):
     if len(argv) != 1:
         print("usage: offset.py   (reads offset.dat in $SIGNOFF_DIR or the current folder)", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        found = figures(folder)
-    except BadInput as error:
-        print(f"error: offset.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return tone.report("offset.py", figures)
 
 
 if __name__ == "__main__":

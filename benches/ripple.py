@@ -7,7 +7,6 @@
 comparator filter nodes and the bba outputs as 'name = value'."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -101,15 +100,7 @@ def main(argv):
     if len(argv) != 2:
         print("usage: ripple.py BENCH   (reads ripple.dat in $SIGNOFF_DIR or the current folder)", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        found = figures(argv[1], folder)
-    except BadInput as error:
-        print(f"error: ripple.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return tone.report("ripple.py", lambda folder: figures(argv[1], folder))
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@
 """Reads the waveforms an RF bench wrote with wrdata and prints its figures as 'name = value'."""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -177,20 +178,25 @@ def figures(bench, folder):
     return found
 
 
-def main(argv):
-    if len(argv) != 2:
-        print("usage: tone.py BENCH   (reads tone.dat and the other files in $SIGNOFF_DIR or the current folder)", file=sys.stderr)
-        return 2
-    import os
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+def report(program, compute):
+    """Prints the figures that compute finds in $SIGNOFF_DIR (or here), one 'name = value' a line.
+
+    The exit code is 1, with the reason on stderr, when an input is missing or garbled."""
     try:
-        found = figures(argv[1], folder)
+        found = compute(os.environ.get("SIGNOFF_DIR", "."))
     except BadInput as error:
-        print(f"error: tone.py: {error}", file=sys.stderr)
+        print(f"error: {program}: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: tone.py BENCH   (reads tone.dat and the other files in $SIGNOFF_DIR or the current folder)", file=sys.stderr)
+        return 2
+    return report("tone.py", lambda folder: figures(argv[1], folder))
 
 
 if __name__ == "__main__":

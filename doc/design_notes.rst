@@ -233,8 +233,8 @@ wiring below.
 
 The extracted core gives 0.12 dB less tone at its baseband nodes than the schematic with its wire
 estimates (core10g at tt), and a running offset of 1.8 mV on I that the schematic does not have,
-which the calibration removes. core10g gives 50.9, 70.8 and 70.4 dB of image rejection at tt,
-slow_cold and fast_hot on the extracted core.
+which the calibration removes. core10g gives 55.8, 67.7 and 66.9 dB of image rejection at tt,
+slow_cold and fast_hot on the extracted core (clean-clone run of `.ci/run`).
 
 Sensitivity runs on an earlier revision of the extracted core at tt set the planted layout fault.
 One R_BB drawn a third too long moved the I gain by only 0.05 dB (image rejection 48.9 to 39.8 dB),

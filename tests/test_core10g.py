@@ -11,17 +11,12 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waves import write  # noqa: E402
 import core10g  # noqa: E402
 import tone  # noqa: E402
 
 STEP = 0.5e-12
-
-
-def write(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def baseband(path, gain_i=1.0, q_lag_deg=90.0, amplitude=0.004, ripple=0.0):

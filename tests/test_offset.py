@@ -11,6 +11,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waves import uneven_time, write  # noqa: E402
 import offset  # noqa: E402
 from tone import BadInput  # noqa: E402
 
@@ -20,10 +22,7 @@ STEP = 0.5e-12
 
 
 def time_axis():
-    # uneven steps, as ngspice gives them
-    time = np.arange(0, STOP, STEP)
-    time[1:-1] += 0.2 * STEP * np.sin(np.arange(len(time) - 2))
-    return np.append(time, STOP)
+    return uneven_time(STOP, STEP)
 
 
 def pulse(time, rise, width, edge=8e-12, low=2.0, high=2.45):
@@ -31,13 +30,6 @@ def pulse(time, rise, width, edge=8e-12, low=2.0, high=2.45):
     phase = (time - rise + edge / 2) % PERIOD
     shape = np.clip(phase / edge, 0, 1) - np.clip((phase - width) / edge, 0, 1)
     return low + (high - low) * shape
-
-
-def write(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def bench_waves(offset_i=0.012, offset_q=-0.03, widths=(24e-12, 25e-12, 26e-12, 25e-12), ripple_i=0.3e-3):

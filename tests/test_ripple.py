@@ -11,6 +11,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waves import uneven_time, write  # noqa: E402
 import ripple  # noqa: E402
 from tone import BadInput  # noqa: E402
 
@@ -20,10 +22,7 @@ STOP = 7e-9
 
 
 def time_axis():
-    # uneven steps, as ngspice gives them
-    time = np.arange(0, STOP, STEP)
-    time[1:-1] += 0.2 * STEP * np.sin(np.arange(len(time) - 2))
-    return np.append(time, STOP)
+    return uneven_time(STOP, STEP)
 
 
 def settling(time, step=0.02, tau=4e-9):
@@ -33,13 +32,6 @@ def settling(time, step=0.02, tau=4e-9):
 
 def tone_at(time, amplitude, harmonic=1, phase=0.0):
     return amplitude * np.cos(2 * math.pi * harmonic * FLO * time + phase)
-
-
-def write(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def bench_waves(ripple_i, ripple_q, bba=0.0):

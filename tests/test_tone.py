@@ -11,24 +11,16 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waves import uneven_time, write  # noqa: E402
 import tone  # noqa: E402
 
 FLO = 8e9
 STEP = 0.5e-12
 
 
-def write(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-
-
 def time_axis(stop=15e-9):
-    # uneven steps, as ngspice gives them
-    time = np.arange(0, stop, STEP)
-    time[1:-1] += 0.2 * STEP * np.sin(np.arange(len(time) - 2))
-    return np.append(time, stop)
+    return uneven_time(stop, STEP)
 
 
 def waves(amplitude_i=0.01, amplitude_q=0.01, q_lag_deg=90.0, ohms=50.0, extra=None):

@@ -73,7 +73,7 @@ run, except the schematic ripple, which ripple5g gave before the layout.
 | vce_max | at most 1.5 V | 1.343 V | 1.343 V | lo10g, slow_cold, xlo_buffer.xqh2n |
 | vce_max_blocker | at most 1.5 V | 1.343 V | 1.343 V | lo8g, slow_cold, xlo_buffer.xqh2n |
 | function_tt, function | at most 10 deg | 0.10 deg | 0.06 deg | lo8g |
-| core_irr | at least 30 dB | | 50.9 dB | core10g, tt (`signoff run signoff/core.toml`) |
+| core_irr | at least 30 dB | | 55.8 dB | core10g, tt (signoff/core.toml) |
 | calibration | at most 6 mV | | 2.64 mV | cal, slow_cold, seed 1 of 3 |
 | cal_ripple (project row) | at most 1 mV | 0.37 mV | 0.36 mV | ripple5g, fast_hot |
 | bba_pm_dm, bba_pm_cm | at least 45 deg | | 81.1, 82.3 deg | bba_loop, fast_hot, holds no core |
