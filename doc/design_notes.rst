@@ -343,7 +343,8 @@ only runs made side by side were compared for a design choice.
      - four frozen states
 
 The whole `.ci/run` on a clean clone, both configurations side by side with their three planted
-faults, took 604 s of wall time on 8 cores (the first cut's took 1491 s). The receiver's spec
+faults, took 604 s of wall time on 8 cores, and 729 s on the last revision (the first cut's took
+1491 s). The receiver's spec
 check took 447 s of it and its faults 141 s, and the core's whole sign-off ran beside them.
 
 7. Design failures
