@@ -44,7 +44,7 @@ signoff: rtl core-layout
 	[ $$receiver -eq 0 ] && [ $$core -eq 0 ]
 
 # running offset at 30 mismatch samples, tt, outside sign-off
-offset10g:
+offset10g: core-layout
 	signoff sim $(CONFIG) offset10g --corner tt --samples 30 --out build/offset10g -j 4
 	$(PYTHON) tools/mc_summary.py build/offset10g/spec/offset10g 30 | tee build/offset10g/summary.txt
 
