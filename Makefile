@@ -9,7 +9,7 @@ RF          := lo8g lo5g lo10g
 PYTHON      ?= python3
 CORNER      ?= tt
 
-.PHONY: all rtl probes test signoff offset10g block clean
+.PHONY: all rtl probes test signoff offset10g block logic flow model model_mc sweep clean
 
 # typical figures, the RF benches side by side
 all: rtl core-layout
@@ -47,6 +47,32 @@ signoff: rtl core-layout
 offset10g: core-layout
 	signoff sim $(CONFIG) offset10g --corner tt --samples 30 --out build/offset10g -j 4
 	$(PYTHON) tools/mc_summary.py build/offset10g/spec/offset10g 30 | tee build/offset10g/summary.txt
+
+# model at typical, and its 30-sample mismatch run with the table for the datasheet
+model: core-layout
+	signoff sim $(CONFIG) model --corner tt --out build/model -j 1
+	cp build/model/spec/model/tt/blocker_sweep.csv build/model/blocker_sweep.csv
+
+model_mc: core-layout
+	signoff sim $(CONFIG) model_mc --corner tt --samples 30 --out build/model_mc -j 8
+	$(PYTHON) tools/mc_summary.py build/model_mc/spec/model_mc 30 --csv build/model_mc/offsets.csv \
+	    untrimmed_i_mv,untrimmed_q_mv,offset_i_mv,offset_q_mv | tee build/model_mc/summary.txt
+
+# calibration logic bench in Icarus, and the logic through the stock OpenROAD flow
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) flow/flow.py
+
+# datasheet sweep at tt on the extracted core, kept out of sign-off and CI
+SWEEP_AT := 5g,6g,7g,8g,9g,10g
+sweep: core-layout
+	@mkdir -p build/sweep
+	@sim=0; table=0; \
+	signoff sim benches/sweep/sweep.toml lo_sweep --corner tt --at flo=$(SWEEP_AT) --out build/sweep/sim -j 3 || sim=$$?; \
+	$(PYTHON) benches/sweep/sweep_table.py build/sweep/sim build/sweep/lo_sweep.csv $(SWEEP_AT) || table=$$?; \
+	$(PYTHON) tools/datasheet_plots.py --only sweep && [ $$sim -eq 0 ] && [ $$table -eq 0 ]
 
 # one block testbench at one corner: make block BLOCK=divider CORNER=ss
 block:

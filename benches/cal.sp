@@ -43,15 +43,62 @@ cl_done caldone 0 10f
 
 .control
 set num_threads=1
-tran 100p 420n 0 1n
+tran 100p 520n 0 1n
 
-* offsets before and after the search
+* A failed measure keeps the value it had, so each one starts from a
+* sentinel that no voltage or time can reach, and the run stops without
+* figures if one is left.
+let trelease = 40n
+let tstop    = 520n
+let sentinel = 1e9
+
+* search time
+let tdone = sentinel
+meas tran tdone when v(caldone)=0.5 rise=1
+if tdone >= sentinel
+  echo "cal: CALDONE never rose"
+  quit 1
+end
+let done_us = (tdone - trelease) * 1e6
+
+* offsets before the search
 let offset_i = v(ip) - v(in)
 let offset_q = v(qp) - v(qn)
+let untrimmed_i = sentinel
+let untrimmed_q = sentinel
 meas tran untrimmed_i avg offset_i from=20n to=40n
 meas tran untrimmed_q avg offset_q from=20n to=40n
-meas tran residual_i  avg offset_i from=390n to=420n
-meas tran residual_q  avg offset_q from=390n to=420n
+if untrimmed_i >= sentinel
+  echo "cal: untrimmed I offset not measured"
+  quit 1
+end
+if untrimmed_q >= sentinel
+  echo "cal: untrimmed Q offset not measured"
+  quit 1
+end
+
+* residual window after CALDONE
+* The last code settles through the DAC, the bba and the comparator filter
+* within 20 ns, so the average starts 40 ns after CALDONE and lasts 30 ns.
+let window_start = tdone + 40n
+let window_stop  = window_start + 30n
+if window_stop > tstop
+  echo "cal: CALDONE at $&tdone leaves no residual window"
+  quit 1
+end
+let residual_i = sentinel
+let residual_q = sentinel
+meas tran residual_i avg offset_i from=$&window_start to=$&window_stop
+meas tran residual_q avg offset_q from=$&window_start to=$&window_stop
+if residual_i >= sentinel
+  echo "cal: residual I offset not measured"
+  quit 1
+end
+if residual_q >= sentinel
+  echo "cal: residual Q offset not measured"
+  quit 1
+end
+
 let pair = vector(2)
 let pair[0] = abs(untrimmed_i)
 let pair[1] = abs(untrimmed_q)
@@ -59,10 +106,6 @@ let untrimmed_mv = 1000 * vecmax(pair)
 let pair[0] = abs(residual_i)
 let pair[1] = abs(residual_q)
 let residual_mv = 1000 * vecmax(pair)
-
-* search time
-meas tran tdone when v(caldone)=0.5 rise=1
-let done_us = (tdone - 40e-9) * 1e6
 
 * LO edges over the whole run, which must stay 0
 * A latch that starts within 50 mV of its balance counts as one edge, since

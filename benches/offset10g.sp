@@ -84,7 +84,7 @@ iac_q      acqp acqn dc 0 ac 0
 * KLU runs the LO chain about half again as fast as the default solver
 .option klu
 
-.save v(ip) v(in) v(qp) v(qn) v(acop) v(acon) v(acoqp) v(acoqn)
+.save v(ip) v(in) v(qp) v(qn) v(bip) v(acop) v(acon) v(acoqp) v(acoqn)
 .save v(xcomp_i.filter_p) v(xcomp_i.filter_n) v(xcomp_q.filter_p) v(xcomp_q.filter_n)
 .save v(xcore.xmixer_base0) v(xcore.xmixer_base1) v(xcore.xmixer_base2) v(xcore.xmixer_base3)
 
@@ -101,7 +101,7 @@ let base0   = v(xcore.xmixer_base0)
 let base90  = v(xcore.xmixer_base1)
 let base180 = v(xcore.xmixer_base2)
 let base270 = v(xcore.xmixer_base3)
-wrdata offset.dat ip in qp qn filter_ip filter_in filter_qp filter_qn base0 base90 base180 base270
+wrdata offset.dat ip in qp qn bip filter_ip filter_in filter_qp filter_qn base0 base90 base180 base270
 
 * baseband gain and phase at 100 MHz
 alter iac_i acmag = 1

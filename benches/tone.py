@@ -24,6 +24,7 @@ BENCHES = {
     "lo5g": {"flo": 5e9, "blocker": False},
     "lo8g": {"flo": 8e9, "blocker": True},
     "lo10g": {"flo": 10e9, "blocker": False},
+    "sweep": {"flo": None, "blocker": False},
 }
 
 
@@ -96,6 +97,14 @@ def column(waves, name):
     return waves[name]
 
 
+def simulated_flo(waves):
+    """The LO frequency in Hz that the sweep deck writes beside its waveforms."""
+    values = column(waves, "flo_ghz")
+    if values[0] <= 0 or np.ptp(values) > 1e-6 * values[0]:
+        raise BadInput(f"flo_ghz is not one positive value: {values.min():.6g} to {values.max():.6g}")
+    return values[0] * 1e9
+
+
 # --------------------------------------------------------------------------
 # Figures
 # --------------------------------------------------------------------------
@@ -158,12 +167,15 @@ def figures(bench, folder):
     if bench not in BENCHES:
         raise BadInput(f"unknown bench {bench}")
     setting, folder = BENCHES[bench], Path(folder)
-    flo = setting["flo"]
     whole = read_waves(folder / "tone.dat")
+    flo = setting["flo"] or simulated_flo(whole)
     waves = window(whole)
     i_out, q_out = baseband(waves)
     found = {"gain_db": gain_db(i_out), "quadrature_error_deg": quadrature_error_deg(i_out, q_out),
              "i_amplitude_mv": 1e3 * abs(i_out), "q_amplitude_mv": 1e3 * abs(q_out)}
+    if bench == "sweep":
+        found["flo_ghz"] = flo / 1e9
+        found["s11_db"] = s11_db(waves, flo + OFFSET_HZ)
     if bench == "lo10g":
         found["irr_db"] = irr_db(i_out, q_out)
         found["power_mw"] = power_mw(waves)

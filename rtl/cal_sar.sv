@@ -13,6 +13,8 @@ module cal_sar (
     localparam logic [7:0] MID = 8'b1000_0000;
 
     logic       clk, rstn, comp_i, comp_q;
+    logic [1:0] rstn_sync;
+    logic       search_rstn;
     logic [7:0] code_i, code_q;
     logic [7:0] trial;
     logic       strobe;
@@ -25,12 +27,23 @@ module cal_sar (
     // mid-scale like the reset code.
     assign out_vec = {done, ~code_q[7], code_q[6:0], ~code_i[7], code_i[6:0]};
 
+    // reset synchroniser
+    // RSTN is asynchronous to CALCLK. It clears the search at once, but the
+    // search leaves reset only on the second CALCLK edge after RSTN rises, so
+    // its first edge comes a whole cycle after a clean release.
+    always_ff @(posedge clk or negedge rstn) begin
+        if (!rstn) rstn_sync <= 2'b00;
+        else       rstn_sync <= {rstn_sync[0], 1'b1};
+    end
+
+    assign search_rstn = rstn_sync[1];
+
     // search
     // The trial bit is applied at one rising edge; the comparator is strobed
     // at the falling edge of the next cycle, so its decision is taken at the
     // rising edge after that.
-    always_ff @(posedge clk or negedge rstn) begin
-        if (!rstn) begin
+    always_ff @(posedge clk or negedge search_rstn) begin
+        if (!search_rstn) begin
             code_i <= MID;
             code_q <= MID;
             trial  <= MID;

@@ -165,3 +165,91 @@ def test_missing_column_fails(tmp_path):
 def test_unknown_bench_fails(tmp_path):
     with pytest.raises(tone.BadInput):
         tone.figures("lo3g", tmp_path)
+
+
+# --------------------------------------------------------------------------
+# LO sweep
+# --------------------------------------------------------------------------
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "sweep"))
+import sweep_table  # noqa: E402
+
+
+def sweep_waves(flo, ohms=50.0, flo_ghz=None):
+    """A lo_sweep record: the RF port at flo + 100 MHz and the LO frequency as a column."""
+    columns = waves(ohms=ohms)
+    time = columns["time"]
+    current = 1e-4 * np.cos(2 * math.pi * (flo + tone.OFFSET_HZ) * time)
+    columns["irf"] = current
+    columns["rf"] = ohms * current + 0.3 * np.cos(2 * math.pi * flo * time)
+    columns["flo_ghz"] = np.full_like(time, flo / 1e9) if flo_ghz is None else flo_ghz
+    return columns
+
+
+def test_sweep_takes_its_lo_from_the_record(tmp_path):
+    write(tmp_path / "tone.dat", sweep_waves(6e9, ohms=75.0))
+    found = tone.figures("sweep", tmp_path)
+    assert found["flo_ghz"] == pytest.approx(6.0, rel=1e-9)
+    assert found["s11_db"] == pytest.approx(20 * math.log10(25 / 125), abs=0.05)
+    assert found["gain_db"] == pytest.approx(20 * math.log10(0.01 / tone.available_volts()), abs=0.05)
+
+
+def test_sweep_s11_below_the_match(tmp_path):
+    write(tmp_path / "tone.dat", sweep_waves(10e9, ohms=25.0))
+    assert tone.figures("sweep", tmp_path)["s11_db"] == pytest.approx(20 * math.log10(25 / 75), abs=0.05)
+
+
+def test_sweep_without_its_lo_fails(tmp_path):
+    columns = sweep_waves(6e9)
+    del columns["flo_ghz"]
+    write(tmp_path / "tone.dat", columns)
+    with pytest.raises(tone.BadInput):
+        tone.figures("sweep", tmp_path)
+
+
+def test_sweep_with_a_moving_or_zero_lo_fails(tmp_path):
+    time = time_axis()
+    for flo_ghz in (np.where(time < 7e-9, 6.0, 7.0), np.zeros_like(time)):
+        write(tmp_path / "tone.dat", sweep_waves(6e9, flo_ghz=flo_ghz))
+        with pytest.raises(tone.BadInput):
+            tone.figures("sweep", tmp_path)
+
+
+def sweep_folder(root, name, run_log="No. of Data Rows : 15001\n", post_log=None):
+    folder = root / "spec" / "lo_sweep" / name
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(run_log)
+    if post_log is not None:
+        (folder / "post.log").write_text(post_log)
+
+
+def test_sweep_table_records_each_point(tmp_path):
+    sweep_folder(tmp_path, "tt_flo_5g", post_log="gain_db = 14.25\nflo_ghz = 5\ns11_db = -9.5\n")
+    sweep_folder(tmp_path, "tt_flo_6g", post_log="error: tone.py: tone.dat: no such file\n")
+    sweep_folder(tmp_path, "tt_flo_8g", post_log="gain_db = 14\nflo_ghz = 5\ns11_db = -9\n")
+    sweep_folder(tmp_path, "tt_flo_9g", run_log="Error: no such vector ip\n",
+                 post_log="gain_db = 14\nflo_ghz = 9\ns11_db = -9\n")
+    sweep_folder(tmp_path, "tt_flo_10g", post_log="gain_db = nan\nflo_ghz = 10\ns11_db = -9\n")
+    table = tmp_path / "lo_sweep.csv"
+    assert sweep_table.main(["sweep_table.py", str(tmp_path), str(table), "5g,6g,7g,8g,9g,10g"]) == 1
+    lines = table.read_text().split("\n")
+    assert lines[0] == "lo_ghz,gain_db,s11_db,status"
+    assert lines[1] == "5,14.250,-9.500,ok"
+    assert lines[2] == "6,,,failed: post.log: error: tone.py: tone.dat: no such file"
+    assert lines[3] == "7,,,failed: no run folder tt_flo_7g"
+    assert lines[4] == '8,,,"failed: simulated at 5 GHz, not 8 GHz"'
+    assert lines[5] == "9,,,failed: run.log: Error: no such vector ip"
+    assert lines[6] == "10,,,failed: gain_db is nan"
+
+
+def test_sweep_table_passes_when_every_point_ran(tmp_path):
+    sweep_folder(tmp_path, "tt_flo_5g", post_log="gain_db = 14.25\nflo_ghz = 5\ns11_db = -9.5\n")
+    table = tmp_path / "lo_sweep.csv"
+    assert sweep_table.main(["sweep_table.py", str(tmp_path), str(table), "5g"]) == 0
+    assert table.read_text() == "lo_ghz,gain_db,s11_db,status\n5,14.250,-9.500,ok\n"
+
+
+def test_sweep_table_refuses_points_it_cannot_name(tmp_path):
+    for points in ("5,6", "5g,,6g", "5e9", ""):
+        assert sweep_table.main(["sweep_table.py", str(tmp_path), str(tmp_path / "lo_sweep.csv"), points]) == 2
+    assert not (tmp_path / "lo_sweep.csv").exists()

@@ -3,8 +3,10 @@
 # mc_summary.py
 # Statistics of a bench run at many mismatch samples
 # ==========================================================================
-"""Reads the figures that each sample folder's run.log and post.log print as
-'name = value', and prints the mean, sigma, mean +- 3 sigma and range of each."""
+"""Reads the figures that each sample folder's run.log and post.log (or, for a
+command bench, command.log) print as 'name = value', and prints the mean,
+sigma, mean +- 3 sigma and range of each. With --csv it also writes the
+named figures of every sample as a table."""
 
 import math
 import re
@@ -20,7 +22,8 @@ class BadRecord(Exception):
 
 def sample_figures(folder):
     found = {}
-    for name in ("run.log", "post.log"):
+    logs = ("command.log",) if (folder / "command.log").is_file() else ("run.log", "post.log")
+    for name in logs:
         path = folder / name
         if not path.is_file():
             raise BadRecord(f"{path}: no such file")
@@ -57,13 +60,25 @@ def statistics(values):
     return mean, sigma, mean - 3 * sigma, mean + 3 * sigma, min(values), max(values)
 
 
+def write_table(path, names, samples):
+    missing = [name for name in names if name not in samples[0]]
+    if missing:
+        raise BadRecord("no figure " + ", ".join(missing))
+    with open(path, "w") as table:
+        table.write(",".join(["sample"] + names) + "\n")
+        for number, figures in enumerate(samples, 1):
+            table.write(",".join([str(number)] + [f"{figures[name]:.6g}" for name in names]) + "\n")
+
+
 def main(argv):
-    if len(argv) != 3:
-        print("usage: mc_summary.py BENCH_FOLDER SAMPLES", file=sys.stderr)
+    if len(argv) not in (3, 6) or (len(argv) == 6 and argv[3] != "--csv"):
+        print("usage: mc_summary.py BENCH_FOLDER SAMPLES [--csv FILE NAME,NAME,...]", file=sys.stderr)
         return 2
     try:
         names, samples = collect(argv[1], int(argv[2]))
-    except (BadRecord, ValueError) as error:
+        if len(argv) == 6:
+            write_table(argv[4], argv[5].split(","), samples)
+    except (BadRecord, ValueError, OSError) as error:
         print(f"error: mc_summary.py: {error}", file=sys.stderr)
         return 1
     print(f"{'figure':24s} {'mean':>10s} {'sigma':>10s} {'-3 sigma':>10s} {'+3 sigma':>10s} {'min':>10s} {'max':>10s}")

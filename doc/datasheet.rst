@@ -1,0 +1,228 @@
+.. ==========================================================================
+.. datasheet.rst
+.. Datasheet of the divqn receiver front end
+.. ==========================================================================
+
+=======================
+divqn datasheet
+=======================
+
+1. Description
+==============
+
+divqn is a 5 to 10 GHz quadrature mixer-first receiver front end for a direct-conversion radio
+without SAW filters, on IHP SG13G2. The antenna drives the common emitter of four npn13G2 devices.
+Each device conducts for a quarter of the LO period, selected by a 25% pulse on its base, so the RF
+current is steered into four baseband paths. Each collector is fed back to its own base through
+R_FB and the LO reaches the base through C_LO, so the baseband impedance is translated up to the RF
+port. The port matches 50 ohm in band, while an out-of-band blocker sees a low impedance and is
+absorbed by the tail.
+
+The LO is made on chip from a clock at twice its frequency by a buffer, an ECL divide-by-2 and four
+series-gated ECL AND gates. Two resistive-feedback baseband amplifiers give the I and Q outputs. At
+reset a successive-approximation search trims the offset of each output through an 8-bit current
+DAC, from the decision of a preamplified clocked comparator. The circuits are SPICE netlists on the
+kit's npn13G2, rppd and cap_cmim devices, and the search logic is SystemVerilog.
+
+2. Block diagram
+================
+
+The blocks and their connections are shown below.
+
+::
+
+    CLKP/CLKN (2 fLO) --> lo_buffer --CK,CKB--+--> divider --M,MB,S,SB--+
+    LOHOLD ------------------^                |                         v
+                                              +-----------------> retimer: 4 AND gates --P0..P270--+
+    RF (50 ohm) --------------------------------------------------> mixer: C_LO, R_FB, quad, BB <---+
+                                                                    |BI+ BI-        |BQ+ BQ-
+                                         trim_dac I --> bba I <-----+     bba Q <---+ <-- trim_dac Q
+                                              ^          |IP IN            |QP QN          ^
+                                              |     comparator I     comparator Q          |
+                                              +---- cal_sar (SystemVerilog, VDDL, CALCLK) -+
+
+3. Ports
+========
+
+The ports of the receiver cell (circuits/receiver.sp) are listed below.
+
+==============  =========  ======  ===========================================================
+Port            Direction  Domain  Function
+==============  =========  ======  ===========================================================
+RF              in         VCC     Antenna port, 50 ohm, AC-coupled on chip through 5.2 pF
+CLKP, CLKN      in         VCC     Clock at 2 fLO (10 to 20 GHz), 100 ohm differential, AC-coupled
+LOHOLD          in         VDDL    High holds the LO static and presets the divider (S low)
+IP, IN, QP, QN  out        VCC     Baseband outputs, each rated to drive 0.5 pF
+CALCLK          in         VDDL    Calibration clock, 50 MHz
+RSTN            in         VDDL    Reset, active low, and the offset search starts when it rises
+CALDONE         out        VDDL    High once both offset searches have ended
+VCC             supply             Bipolar supply
+VDDL            supply             Logic and comparator latch supply
+VSS             supply             Ground
+==============  =========  ======  ===========================================================
+
+LOHOLD drives MOS gates only and draws no DC current. When high, it unbalances the lo_buffer input
+by 0.33 to 0.45 V over the corners (design notes, section 1), so the divider keeps one state and the
+retimer is static.
+
+4. Operating conditions
+=======================
+
+The receiver operates over the ranges below.
+
+=================  ==================================================
+Quantity           Range
+=================  ==================================================
+VCC                3.0 to 3.6 V
+VDDL               1.08 to 1.32 V
+Temperature        -40 to 85 C
+LO frequency       5 to 10 GHz (clock at CLKP, CLKN from 10 to 20 GHz)
+Clock input level  0 dBm differential sine from two 50 ohm halves
+=================  ==================================================
+
+The clock level is the one that every RF testbench applies (benches/rf_bench.inc). Every row of
+section 5 is judged at the three sign-off corners of signoff/divqn.limits.toml, which are listed
+below. The drawn core is judged at the same corners in signoff/core.limits.toml.
+
+==========  =======  ========================  =====  ======  ===========
+Corner      Process  Resistor, capacitor, HBT  VCC    VDDL    Temperature
+==========  =======  ========================  =====  ======  ===========
+tt          tt       typical                   3.3 V  1.2 V   27 C
+slow_cold   ss       wcs                       3.0 V  1.08 V  -40 C
+fast_hot    ff       bcs                       3.6 V  1.32 V  85 C
+==========  =======  ========================  =====  ======  ===========
+
+The crossed corners, such as the slow process at -40 C with a 3.6 V supply, are not sign-off
+corners. They are run as block testbenches only (section 10).
+
+5. Electrical characteristics
+=============================
+
+The table below is generated by tools/datasheet_table.py from the values that the CI's
+`signoff run` on signoff/divqn.toml and on signoff/core.toml leaves in
+build/signoff/divqn/spec/values.csv and build/signoff/core/spec/values.csv. The values in this
+revision come from the CSV files named in the first lines of the generated table
+[placeholder, to be set after the final CI run: the CI run and revision that made them].
+
+Every row of the specification is listed, including the rows that have no value yet, which read
+"not measured". Minimum and maximum are taken over every corner and mismatch sample of the row.
+Typical is the tt figure, or for a mismatch row the mean of its samples at tt. For a row judged at
+3 sigma, minimum and maximum are the mean less and plus three sigma, which is what the limit
+bounds. A row is "met" when every value lies within its limit, and "partly measured" when a corner
+or sample that the row names has no value. Stretch rows gate nothing.
+
+The source follows the netlist column that signoff writes. "layout" is shown as extracted layout,
+and means that every cell was simulated from its extracted layout. "schematic" is shown as
+schematic, and means that at least one cell was simulated from its schematic. In signoff/divqn.toml
+every bench that holds the core runs its extracted layout, with the other blocks as schematics, so
+these rows read schematic. "configured" is shown as own netlist and marks a bench that brings its
+own netlist (the baseband amplifier loop, the logic bench and the logic's flow). Rows of
+the model and model_mc benches are marked model, with the source of their transistor benches.
+
+.. include:: datasheet_rows.rst
+
+6. Typical performance curves
+=============================
+
+The curves below are drawn by tools/datasheet_plots.py from the tables of the named runs.
+
+.. figure:: sweep_gain_s11.png
+
+   Conversion gain and in-band S11 against LO frequency, 5 to 10 GHz in 1 GHz steps. Transistors,
+   whole receiver at tt with the extracted core and a -40 dBm tone, from `make sweep`.
+
+.. figure:: blocker_loss.png
+
+   Loss of conversion gain against blocker power, blocker 1 GHz above an 8 GHz LO. Receiver model
+   at tt, from the model bench (`make model`).
+
+.. figure:: offset_histogram.png
+
+   I and Q offsets before and after calibration. Receiver model with mismatch, 30 samples at tt,
+   from the model_mc bench (`make model_mc`).
+
+7. Calibration
+==============
+
+The offset search runs once after every reset. RSTN is asynchronous to CALCLK, so the logic
+releases its reset through a two-stage synchroniser, and the search leaves reset on the second
+CALCLK edge after RSTN rises. Both trim DACs start at mid-scale. The I and Q searches then run in
+parallel, MSB first, with two CALCLK cycles for each of the 8 bits. A trial code is applied in the
+first cycle, the comparator is strobed on the falling edge of the second, and its decision sets or
+clears the bit. After the last bit the codes are held and CALDONE rises. With a 50 MHz CALCLK this
+is 0.34 to 0.36 us after RSTN rises, depending on its phase to CALCLK. The logic bench's figure is
+the row cal_time in section 5.
+
+RSTN must rise with the antenna port idle, the clock running at the LO frequency of use and
+LOHOLD low, because the offset to cancel is the one with the LO running. The offset follows the LO
+window widths and scales with the LO frequency, so the trim holds for one LO frequency only. RSTN
+must be pulsed again, with the antenna idle and the new clock settled, after every change of LO
+frequency. The comparator input filters need about 20 ns to settle after the clock starts.
+
+LOHOLD high holds the LO static. The whole-receiver calibration bench on transistors (cal, row
+calibration) runs with LOHOLD high, so that it needs no picosecond time steps. The offset that the
+running LO adds is taken by the model from the offset10g bench, and the model's search acts on the
+sum (rows offset_i and offset_q).
+
+8. Layout
+=========
+
+The core, the retimer with the mixer, is drawn by layout/core.py as one cell of 246 by 207 um. The
+script places the kit's npn13G2, rppd and cmim PCells and draws its own straight wires and vias. The
+four quad devices sit in a 2 by 2 square about the RF emitter star, with P0 and P180 on one
+diagonal and P90 and P270 on the other, so the I pair and the Q pair share one centre. One quadrant (C_LO, R_FB, AND
+gate, driver, R_BB and C_BB) is drawn once and placed four times by mirroring about both axes, so
+the four P wires are equal. CK and CKB enter from the south edge beside M, MB, S and SB and split in
+an H to the four gates. `signoff run signoff/core.toml` reports zero DRC errors and an LVS match
+(design notes, section 4). The other blocks are not drawn.
+
+.. figure:: core_layout.png
+
+   The drawn core, written by layout/core.py (`make core-layout`) beside build/core/core.gds.
+
+9. Verification
+===============
+
+The receiver is signed off by `signoff run` on two configurations, which are listed below.
+
+====================  ========  =================================================================
+Configuration         Kind      Contents
+====================  ========  =================================================================
+signoff/divqn.toml    models    Locked rows of the specification and the project row cal_ripple, on
+                                lo_buffer, divider, core (extracted), bba, trim_dac and comparator
+signoff/core.toml     analog    The drawn core alone, with DRC, LVS, extraction and core_irr
+====================  ========  =================================================================
+
+Each configuration also holds planted faults that a named row must catch. CI runs `make test`,
+which builds the calibration logic and the core's layout, runs the project's tests, runs both
+configurations side by side and prints signoff/pending. Only SIGNOFF PASS, the last line of
+`signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is on the pending
+list, and no release is cut while a binding row stands there.
+
+Records too long for CI use `make` targets outside sign-off. These are the LO sweep of section 6,
+the 30-sample running-offset run (`make offset10g`) and the block testbenches at the crossed
+corners (`make block`).
+
+10. Limitations
+===============
+
+The open items are those of signoff/pending, which CI prints after every run. A row that is
+unmet, or not measured because its bench is not built yet, stands there and reads so in section 5.
+The known items at this revision are the following.
+
+* The noise figure is an estimate from .noise with the switches frozen and scaled by duty, and
+  the method is not yet checked on a known case. It gives about 23 dB (22.6 to 24.7 dB over the
+  corners, noise bench in the clean-clone CI run, extracted core with the other blocks as
+  schematics) against the 10 dB of the stretch row nf.
+* At the crossed corner ss, -40 C, 3.6 V (slow_cold_hv), the lo_buffer testbench on the schematic
+  (`make block BLOCK=lo_buffer CORNER=slow_cold_hv`) shows the held CKB output follower at
+  1.38 V static against the 1.3 V design budget. The hold-stack cascode peaks at 1.45 V with the
+  clock running, 0.05 V under the 1.5 V limit. This corner is outside sign-off.
+* The image rejection with mismatch (irr_model) and the calibrated offsets (offset_i, offset_q)
+  are model figures, with parameters from transistor benches at tt. On the extracted core the
+  window edges spread about twice as far as with the core's schematic (`make offset10g`, 30
+  samples at tt), and a first estimate from those edges gives 17.6 dB at the worst sample against
+  the 25 dB of irr_model.
+* Only the core is drawn. The LO buffer, divider, baseband amplifiers, trim DACs and comparators
+  are simulated from their schematics with estimated wire loads.
+* The trim is valid at one LO frequency only (section 7).

@@ -1,0 +1,39 @@
+# ==========================================================================
+# noise.py
+# Noise factor of the mixer-first receiver, term by term
+# ==========================================================================
+"""Eq. 3.16 of the dissertation on HBT N-path receivers (chapter 3.4.3), with
+the bba's input noise added.
+
+    F = 1 + gamma R_FB / R_S                         feedback resistor
+          + gamma^2 R_FB^2 / (2 r_pi R_S)            base shot noise
+          + (r_pi + gamma R_FB)^2 / (r_pi R_S beta)  collector shot noise
+          + (r_pi + gamma R_FB + beta R_S)^2 / (beta^2 R_L R_S)   baseband load
+
+R_L is the gamma-scaled baseband load in parallel with the losses. The bba
+term is its input noise density over the source's, 4 k T R_S, referred to the
+source through the model's gain from the source EMF to the bba input.
+"""
+
+import math
+
+BOLTZMANN = 1.380649e-23
+
+
+def terms(gamma, r_fb, r_pi, beta, r_load, source_ohms=50.0):
+    gr = gamma * r_fb
+    return {
+        "feedback": gr / source_ohms,
+        "base_shot": gr ** 2 / (2 * r_pi * source_ohms),
+        "collector_shot": (r_pi + gr) ** 2 / (r_pi * source_ohms * beta),
+        "baseband_load": (r_pi + gr + beta * source_ohms) ** 2 / (beta ** 2 * r_load * source_ohms),
+    }
+
+
+def bba_term(input_density, gain_to_input, kelvin, source_ohms=50.0):
+    """input_density in V/sqrt(Hz) at the bba's differential input; gain_to_input is V_in,diff / V_EMF."""
+    return input_density ** 2 / (4 * BOLTZMANN * kelvin * source_ohms * abs(gain_to_input) ** 2)
+
+
+def figure_db(contributions):
+    return 10 * math.log10(1 + sum(contributions.values()))

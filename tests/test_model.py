@@ -1,0 +1,336 @@
+# ==========================================================================
+# test_model.py
+# Known answers of the model's equations
+# ==========================================================================
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model_bench
+import model_mc
+import spice_run
+from model import compression, gain, noise, offset, quadrature, windows
+
+VT = windows.thermal_voltage(27)
+FLO = 10e9
+POINTS = 400
+
+
+def grid(periods=4):
+    count = periods * POINTS
+    return np.arange(count) / (count * FLO) * periods
+
+
+def rectangles(time, widths=(0.25, 0.25, 0.25, 0.25)):
+    """Four windows that tile the period, path n starting where n - 1 ends."""
+    phase = (time * FLO) % 1
+    starts = np.cumsum((0,) + tuple(widths[:-1]))
+    return [((phase >= start) & (phase < start + width)).astype(float) for start, width in zip(starts, widths)]
+
+
+# --------------------------------------------------------------------------
+# Windows
+# --------------------------------------------------------------------------
+
+def test_two_bases_share_by_the_exponential():
+    bases = np.array([[VT * math.log(3)], [0.0], [-1.0], [-1.0]])
+    shares = windows.steering(bases, VT)[:, 0]
+    assert shares[0] == pytest.approx(0.75, rel=1e-3)
+    assert shares[1] == pytest.approx(0.25, rel=1e-3)
+
+
+def test_ideal_windows_give_gamma():
+    time = grid()
+    first = windows.coefficients(time, rectangles(time), FLO)
+    assert abs(first[0]) == pytest.approx(windows.ideal_coefficient(), rel=1e-3)
+    assert windows.gamma(first) == pytest.approx(2 / math.pi ** 2, rel=1e-3)
+    assert np.angle(first[1] / first[0]) == pytest.approx(-math.pi / 2, abs=1e-3)
+
+
+def test_partial_periods_fail():
+    time = grid()[:-7]
+    with pytest.raises(ValueError):
+        windows.harmonic(time, np.ones_like(time), FLO)
+
+
+def test_overlap_of_linear_edges_matches_the_integral_of_eq_3_9():
+    time = grid(2)
+    period, edge, swing = 1 / FLO, 15e-12, 0.4
+    phase = (time * FLO) % 1
+
+    def base(start):
+        # trapezoid: rise over edge, flat, fall over edge
+        offset_t = ((phase - start) % 1) * period
+        rise = np.clip(offset_t / edge, 0, 1)
+        fall = np.clip((period / 4 + edge - offset_t) / edge, 0, 1)
+        return swing * np.minimum(rise, fall)
+
+    bases = [base(start) for start in (0, 0.25, 0.5, 0.75)]
+    tail, gm = 12e-3, 12e-3 / VT
+    measured = windows.overlap_conductance(time, windows.steering(bases, VT), tail, VT)
+    expected = windows.triangle_overlap_conductance(gm, swing, edge, period, VT)
+    assert measured == pytest.approx(expected, rel=0.1)
+
+
+# --------------------------------------------------------------------------
+# Gain and impedance
+# --------------------------------------------------------------------------
+
+def test_switch_resistance_eq_3_2():
+    assert gain.switch_resistance(0.5, 99, 0.2, 500).real == pytest.approx(2 + 1.0, rel=1e-9)
+
+
+def test_harmonic_shunt_eq_3_6():
+    sinc2 = (math.sin(math.pi / 4) / (math.pi / 4)) ** 2
+    omega_m = 4 * 2 * math.pi * 1e9 / 0.4
+    expected = 0.1 * sinc2 / (1 - sinc2) * (1 + 1 / (0.4 + 0.1)) * 50
+    assert gain.harmonic_shunt(1e9, omega_m, 0.1, 50) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(0.1 * 4.28 * 3 * 50, rel=0.01)
+
+
+def lossless(baseband=200.0, bba=4.0):
+    time = grid()
+    return gain.Mixer(gm=1e6, beta=1e9, ft_hz=1e20, tail_amps=1e3, off_farads=0, wire_farads=1e-30,
+                      first=windows.coefficients(time, rectangles(time), FLO), overlap_siemens=1e-12,
+                      baseband=baseband, feedback=1.0, base_rf=0.0, bba=bba, vt=VT)
+
+
+def expected_gain_db(load, bba=4.0):
+    """Gamma divider with the least harmonic shunt, 4.28 R_S as rho goes to zero, written out by hand."""
+    gamma, c1 = 2 / math.pi ** 2, windows.ideal_coefficient()
+    virtual = gamma * load
+    shunt = 0.8106 / 0.1894 * 50
+    port = virtual * shunt / (virtual + shunt)
+    path = c1 * (1 / (50 + port)) * (port / virtual) * load
+    return 20 * math.log10(bba * 2 * path / 0.5), port
+
+
+def test_gain_with_no_switch_loss():
+    solved = gain.solve(lossless(), FLO)
+    gain_db, port = expected_gain_db(200.0)
+    assert solved["gain_db"] == pytest.approx(gain_db, abs=0.02)
+    assert solved["z_in"].real == pytest.approx(port, rel=0.01)
+
+
+def test_overlap_is_a_shunt_on_each_path():
+    mixer = lossless()
+    mixer.overlap_siemens = 1 / 200
+    assert gain.solve(mixer, FLO)["gain_db"] == pytest.approx(expected_gain_db(100.0)[0], abs=0.02)
+
+
+# --------------------------------------------------------------------------
+# Image rejection
+# --------------------------------------------------------------------------
+
+def test_closed_form():
+    assert quadrature.gain_phase_irr_db(1.0, 1.0) == pytest.approx(41.18, abs=0.01)
+    assert quadrature.gain_phase_irr_db(1.01, 0.0) == pytest.approx(46.06, abs=0.01)
+
+
+def test_baseband_skews_set_the_image_rejection():
+    time = grid()
+    first = windows.coefficients(time, rectangles(time), FLO)
+    assert quadrature.irr_db(first) > 80
+    assert quadrature.irr_db(first, 0, 1.0) == pytest.approx(41.18, abs=0.05)
+    assert quadrature.irr_db(first, 20 * math.log10(1.01), 0) == pytest.approx(46.06, abs=0.05)
+    swapped = first[[0, 3, 2, 1]]
+    assert quadrature.irr_db(swapped, 0, 1.0) == pytest.approx(41.18, abs=0.05)
+
+
+def test_wider_i_windows_unbalance_the_gains():
+    time = grid()
+    phase = (time * FLO + 0.5 / POINTS) % 1
+    centred = [(abs(((phase - (n / 4 + 0.125)) + 0.5) % 1 - 0.5) < width / 2).astype(float)
+               for n, width in enumerate((0.26, 0.24, 0.26, 0.24))]
+    first = windows.coefficients(time, centred, FLO)
+    ratio = math.sin(math.pi * 0.24) / math.sin(math.pi * 0.26)
+    assert abs(quadrature.balance(first)) == pytest.approx(ratio, rel=1e-3)
+
+
+# --------------------------------------------------------------------------
+# Compression
+# --------------------------------------------------------------------------
+
+def test_third_order_coefficient_by_inversion():
+    gm, degeneration = 0.45, 50.0
+    first, third = compression.quad_coefficients(gm, VT, degeneration)
+    amps = gm * VT
+    volts = np.linspace(-2e-3, 2e-3, 41)
+
+    def current(drive):
+        # V_in = v_T ln(I / I_0) + R (I - I_0), solved by bisection
+        low, high = 1e-9, 1.0
+        for _ in range(200):
+            middle = (low + high) / 2
+            if VT * math.log(middle / amps) + degeneration * (middle - amps) > drive:
+                high = middle
+            else:
+                low = middle
+        return middle - amps
+
+    fit = np.polyfit(volts, [current(v) for v in volts], 3)
+    assert fit[2] == pytest.approx(first, rel=1e-4)
+    assert fit[0] == pytest.approx(third, rel=0.05)
+
+
+def test_blocker_emf_and_bba_scale():
+    assert compression.blocker_emf(0) == pytest.approx(0.6325, rel=1e-3)
+    assert compression.limiter_gain(compression.limiter_one_db()) == pytest.approx(1 - compression.ONE_DB, rel=1e-6)
+    assert compression.bba_scale(1.0, 0.1) == pytest.approx(1 - 0.254 * 0.1 ** 2, rel=2e-5)
+    assert 0 < compression.bba_scale(1.0, 5.0) < compression.bba_scale(1.0, 2.0) < 1
+    assert compression.loss_db(compression.bba_scale(1.0, 0.0)) == pytest.approx(0, abs=1e-9)
+    assert compression.loss_db(-0.1) == math.inf
+
+
+# --------------------------------------------------------------------------
+# Noise
+# --------------------------------------------------------------------------
+
+def test_noise_terms_eq_3_16():
+    terms = noise.terms(0.2, 1000, 600, 300, 25, 50)
+    assert terms["feedback"] == pytest.approx(4.0)
+    assert terms["base_shot"] == pytest.approx(200 ** 2 / (2 * 600 * 50))
+    assert terms["collector_shot"] == pytest.approx(800 ** 2 / (600 * 50 * 300))
+    assert terms["baseband_load"] == pytest.approx(15800 ** 2 / (300 ** 2 * 25 * 50))
+    assert noise.figure_db({"one": 1.0}) == pytest.approx(10 * math.log10(2))
+
+
+def test_bba_noise_referred_to_the_source():
+    kelvin = 290
+    source = math.sqrt(4 * noise.BOLTZMANN * kelvin * 50)
+    assert noise.bba_term(source, 1.0, kelvin) == pytest.approx(1.0)
+    assert noise.bba_term(source, 2.0, kelvin) == pytest.approx(0.25)
+
+
+# --------------------------------------------------------------------------
+# Search
+# --------------------------------------------------------------------------
+
+def test_search_settles_below_the_crossing():
+    for target in (0, 1, 77, 128, 200, 255):
+        code, tried = offset.search(lambda code: code > target)
+        assert code == target and tried[0] == 128 and len(tried) == 8
+
+
+def test_calibration_with_an_ideal_dac_clips_at_its_range():
+    steps = [1e-3 * (1 << bit) for bit in range(8)]
+    residual, code = offset.calibrate(0.0405, 0.0, 0.0, 0.0, steps)
+    assert code == 87 and residual == pytest.approx(-0.0005, abs=1e-9)
+    residual, code = offset.calibrate(-0.5, 0.0, 0.0, 0.0, steps)
+    assert code == 255 and residual == pytest.approx(-0.5 + 0.127)
+    residual, code = offset.calibrate(0.5, 0.0, 0.0, 0.0, steps)
+    assert code == 0 and residual == pytest.approx(0.5 - 0.128)
+
+
+def test_calibration_lands_on_the_comparator_offset():
+    steps = [1e-3 * (1 << bit) for bit in range(8)]
+    residual, _ = offset.calibrate(0.0, 0.004, 0.0, 0.0, steps)
+    assert 0.003 <= residual <= 0.004
+    residual, _ = offset.calibrate(0.0, -0.004, 0.0, 0.0, steps)
+    assert -0.005 <= residual <= -0.004
+
+
+def test_ripple_counts_at_its_worse_sign():
+    steps = [1e-3 * (1 << bit) for bit in range(8)]
+    calm, _ = offset.calibrate(0.0103, 0.0, 0.0, 0.0, steps)
+    rough, _ = offset.calibrate(0.0103, 0.0, 0.002, 0.0, steps)
+    assert abs(rough) > abs(calm)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def test_search_matches_the_rtl(tmp_path):
+    generator = np.random.default_rng(7)
+    tables = [np.arange(256) > target for target in (0, 45, 128, 129, 254)]
+    tables += [generator.random(256) > 0.5 for _ in range(5)]
+    for index, table in enumerate(tables):
+        (tmp_path / f"table_{index}.mem").write_text("\n".join("1" if bit else "0" for bit in table) + "\n")
+    binary = tmp_path / "sar.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl" / "cal_sar.sv"),
+                    str(ROOT / "tests" / "cases" / "model" / "sar_table_tb.sv")], check=True)
+    done = subprocess.run(["vvp", "-n", str(binary), f"+cases={len(tables)}"], cwd=tmp_path, check=True,
+                          capture_output=True, text=True)
+    found = dict(line.split(" = ") for line in done.stdout.splitlines() if line.startswith("code "))
+    assert len(found) == len(tables)
+    for index, table in enumerate(tables):
+        expected, _ = offset.search(lambda code: bool(table[code]))
+        assert int(found[f"code {index}"]) == expected
+
+
+# --------------------------------------------------------------------------
+# Bench parts
+# --------------------------------------------------------------------------
+
+def test_one_db_point():
+    drives = (0.1, 0.2, 0.3, 0.4)
+    gains = [4.0, 4.0 * 10 ** (-0.5 / 20), 4.0 * 10 ** (-1.5 / 20), 1.0]
+    assert model_bench.one_db_point(drives, gains) == pytest.approx(0.25)
+    with pytest.raises(model_bench.BadInput):
+        model_bench.one_db_point(drives, [4.0, 3.9, 3.8, 3.7])
+
+
+def test_balance_point_in_both_directions():
+    inputs = np.linspace(-0.01, 0.01, 21)
+    assert model_mc.balance_point(inputs, 3.0 * (inputs - 0.0025)) == pytest.approx(0.0025)
+    assert model_mc.balance_point(inputs, -3.0 * (inputs + 0.0025)) == pytest.approx(-0.0025)
+    with pytest.raises(model_mc.BadInput):
+        model_mc.balance_point(inputs, np.cos(400 * inputs))
+
+
+def test_dac_steps_known_answer():
+    transresistance = -4000.0
+    currents = np.array([1e-6] + [1e-6 + (-1 if bit == 7 else 1) * 1e-7 * (1 << bit) for bit in range(8)])
+    outputs = 0.02 + transresistance * currents
+    mid, steps, fitted = model_mc.dac_model(outputs, currents)
+    assert fitted == pytest.approx(transresistance)
+    assert mid == pytest.approx(-0.004)
+    assert steps[0] == pytest.approx(-4e-4) and steps[7] == pytest.approx(-4e-4 * 128)
+
+
+def test_netlist_readers(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core a b\nXmixer_xpath0_xq bip xmixer_base0 xmixer_emit vss npn13g2 nx=6\n"
+                       "X3 xmixer_base0 bip vss rppd l=3.62u w=1u b=0\nCw1 rf xmixer_emit 2e-15\n"
+                       "Cw2 xmixer_emit vss 3e-15\n.ends\n")
+    lines = model_bench.netlist_lines(netlist)
+    assert model_bench.quad_device(lines) == "nx=6"
+    assert model_bench.feedback_resistor(lines) == "l=3.62u w=1u"
+    assert model_bench.star_capacitance(lines) == pytest.approx(5e-15)
+    netlist.write_text(".subckt core a b\n.ends\n")
+    with pytest.raises(model_bench.BadInput):
+        model_bench.quad_device(model_bench.netlist_lines(netlist))
+
+
+def test_printed_figures_and_tables(tmp_path):
+    assert spice_run.parse("r_fb = 1.000e+03\nv(bip) = 2.3\njunk\n") == {"r_fb": 1000.0}
+    with pytest.raises(spice_run.SimulationFailed):
+        spice_run.need({"a": 1.0}, "a", "b")
+    table = tmp_path / "device_dc.dat"
+    table.write_text(" v-sweep ic ib\n" + "".join(f" {0.7 + k * 1e-3} {k * 1e-4} {k * 1e-6}\n" for k in range(12)))
+    assert len(spice_run.read_table(table, "v-sweep")["ic"]) == 12
+    table.write_text(" v-sweep ic ib\n 0.7 1e-3\n" + "".join(" 0.7 1e-3 1e-5\n" for _ in range(12)))
+    with pytest.raises(spice_run.SimulationFailed):
+        spice_run.read_table(table, "v-sweep")
+    with pytest.raises(spice_run.SimulationFailed):
+        spice_run.read_table(tmp_path / "absent.dat", "v-sweep")
+
+
+def test_an_unfilled_template_fails(tmp_path):
+    with pytest.raises(spice_run.SimulationFailed):
+        spice_run.render("device.sp", tmp_path, "device.sp", header="h.spice")
+
+
+def test_the_benches_fail_outside_signoff(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_bench.main([]) == 1
+    assert model_mc.main([]) == 1
