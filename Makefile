@@ -9,7 +9,7 @@ RF          := lo8g lo5g lo10g
 PYTHON      ?= python3
 CORNER      ?= tt
 
-.PHONY: all rtl probes test signoff offset10g block logic flow model model_mc sweep clean
+.PHONY: all rtl probes test signoff offset10g block logic flow model model_mc sweep datasheet clean
 
 # typical figures, the RF benches side by side
 all: rtl core-layout
@@ -73,6 +73,12 @@ sweep: core-layout
 	signoff sim benches/sweep/sweep.toml lo_sweep --corner tt --at flo=$(SWEEP_AT) --out build/sweep/sim -j 3 || sim=$$?; \
 	$(PYTHON) benches/sweep/sweep_table.py build/sweep/sim build/sweep/lo_sweep.csv $(SWEEP_AT) || table=$$?; \
 	$(PYTHON) tools/datasheet_plots.py --only sweep && [ $$sim -eq 0 ] && [ $$table -eq 0 ]
+
+# datasheet table from the last sign-off, then its curves
+datasheet:
+	$(PYTHON) tools/datasheet_table.py --config $(CONFIG) build/signoff/divqn/spec/values.csv \
+	    --config $(CORE_CONFIG) build/signoff/core/spec/values.csv --out doc/datasheet_rows.rst
+	$(PYTHON) tools/datasheet_plots.py
 
 # one block testbench at one corner: make block BLOCK=divider CORNER=ss
 block:

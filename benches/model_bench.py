@@ -183,8 +183,12 @@ def build(found, celsius):
 def blocker_loss(mixer, solved, found, dbm):
     """Loss of the wanted tone's gain under a blocker 1 GHz above the LO (chapter 3.4.4)."""
     emf = compression.blocker_emf(dbm, SOURCE_OHMS)
-    degeneration = SOURCE_OHMS + (solved["gamma"] * found["z_base"]).real / (mixer.beta + 1)
-    quad = compression.quad_scale(mixer.gm, mixer.vt, degeneration, emf)
+    # the exponential is the junction's, at I_C / v_T; the extrinsic part of
+    # the measured 1 / g_m is linear and degenerates it like the source
+    junction = mixer.tail_amps / mixer.vt
+    extrinsic = 1 / mixer.gm - 1 / junction
+    degeneration = SOURCE_OHMS + extrinsic + (solved["gamma"] * found["z_base"]).real / (mixer.beta + 1)
+    quad = compression.quad_scale(junction, mixer.vt, degeneration, emf)
     load = gain.parallel(found["z_bb1g"], 1 / mixer.overlap_siemens)
     virtual = solved["gamma"] * load * found["fb1g"]
     shunt = solved["zsh_ohm"]
@@ -196,12 +200,15 @@ def blocker_loss(mixer, solved, found, dbm):
     return compression.loss_db(quad * bba), at_bba
 
 
-def noise_terms(mixer, solved, found, celsius):
+def noise_terms(mixer, solved, found):
     load = gain.parallel(mixer.baseband, 1 / mixer.overlap_siemens)
     r_load = gain.parallel(solved["gamma"] * load * mixer.feedback, solved["zsh_ohm"]).real
-    terms = noise.terms(solved["gamma"], found["r_fb"], mixer.beta / mixer.gm, mixer.beta, r_load, SOURCE_OHMS)
+    # r_pi of the junction, beta v_T / I_C: base shot noise is 2 q I_B of the
+    # intrinsic device, whatever the extrinsic resistance does to the DC slope
+    r_pi = mixer.beta * mixer.vt / mixer.tail_amps
+    terms = noise.terms(solved["gamma"], found["r_fb"], r_pi, mixer.beta, r_load, SOURCE_OHMS)
     at_bba = abs(solved["bba_input_per_emf"])
-    terms["bba"] = noise.bba_term(found["bba_noise"], at_bba, celsius + 273.15, SOURCE_OHMS)
+    terms["bba"] = noise.bba_term(found["bba_noise"], at_bba, SOURCE_OHMS)
     return terms
 
 
@@ -251,7 +258,7 @@ def figures(found, celsius, folder):
         table.write("blocker_dbm,loss_db\n")
         for dbm, loss in sweep:
             table.write(f"{dbm},{loss:.4f}\n")
-    terms = noise_terms(mixer, solved, found, celsius)
+    terms = noise_terms(mixer, solved, found)
     for name, value in terms.items():
         printed[f"nf_term_{name}"] = value
     printed["nf_model_db"] = noise.figure_db(terms)

@@ -59,42 +59,37 @@ def running(folder, header, netlist):
     return found
 
 
-def trim_steps(folder, header, netlist, level, vddl):
-    """Each bit's step and the mid-scale value of the I and Q DACs, in volts at the bba output.
+def trim_codes(folder, header, netlist, level, vddl):
+    """The DAC's part of the I and Q outputs at every code, in volts at the bba output.
 
     The bba's own offset in this deck is a different draw from offset10g's,
     so the DAC's part is taken as the bba's transresistance times the DAC's
-    differential current, with the transresistance fitted over the nine
-    operating points."""
-    toggles = []
-    for bit in range(offset.BITS):
-        node = f"vb{bit}"
-        flipped = 0 if (offset.MID >> bit) & 1 else vddl
-        kept = vddl if (offset.MID >> bit) & 1 else 0
-        toggles += [f"alter {node} dc={flipped}", "op",
-                    f"let out_i_b{bit} = v(ip) - v(in)", f"let dac_i_b{bit} = i(vsenip) - i(vsenin)",
-                    f"let out_q_b{bit} = v(qp) - v(qn)", f"let dac_q_b{bit} = i(vsenqp) - i(vsenqn)",
-                    f"print out_i_b{bit} dac_i_b{bit} out_q_b{bit} dac_q_b{bit}", f"alter {node} dc={kept}"]
-    deck = spice_run.render("trim_steps.sp", folder, "trim_steps.sp", header=header, netlist=netlist,
-                            vbb=f"{level:.6g}", high=f"{vddl:.6g}", toggles="\n".join(toggles))
+    differential current, with the transresistance fitted over all codes."""
+    lines, previous = [], 0
+    for code in range(1 << offset.BITS):
+        for bit in range(offset.BITS):
+            if (code ^ previous) >> bit & 1:
+                lines.append(f"alter vb{bit} dc={vddl if code >> bit & 1 else 0}")
+        previous = code
+        lines += ["op", f"let out_i_c{code} = v(ip) - v(in)", f"let dac_i_c{code} = i(vsenip) - i(vsenin)",
+                  f"let out_q_c{code} = v(qp) - v(qn)", f"let dac_q_c{code} = i(vsenqp) - i(vsenqn)",
+                  f"print out_i_c{code} dac_i_c{code} out_q_c{code} dac_q_c{code}"]
+    deck = spice_run.render("trim_codes.sp", folder, "trim_codes.sp", header=header, netlist=netlist,
+                            vbb=f"{level:.6g}", codes="\n".join(lines))
     printed = spice_run.run(deck)
-    names = ["mid"] + [f"b{bit}" for bit in range(offset.BITS)]
+    codes = range(1 << offset.BITS)
     found = {}
     for path in ("i", "q"):
-        outputs = np.array(spice_run.need(printed, *[f"out_{path}_{name}" for name in names]))
-        currents = np.array(spice_run.need(printed, *[f"dac_{path}_{name}" for name in names]))
-        found[path] = dac_model(outputs, currents)
+        outputs = np.array(spice_run.need(printed, *[f"out_{path}_c{code}" for code in codes]))
+        currents = np.array(spice_run.need(printed, *[f"dac_{path}_c{code}" for code in codes]))
+        found[path] = dac_transfer(outputs, currents)
     return found
 
 
-def dac_model(outputs, currents):
-    """Mid-scale value, bit steps and transresistance from the mid-scale point and one point a bit flipped."""
+def dac_transfer(outputs, currents):
+    """The DAC's part of the output at each code, and the transresistance it is taken through."""
     transresistance = np.polyfit(currents, outputs, 1)[0]
-    steps = []
-    for bit in range(offset.BITS):
-        change = transresistance * (currents[bit + 1] - currents[0])
-        steps.append(-change if (offset.MID >> bit) & 1 else change)
-    return transresistance * currents[0], steps, transresistance
+    return transresistance * np.asarray(currents), transresistance
 
 
 def comparator_offsets(folder, header, netlist, level):
@@ -121,22 +116,24 @@ def balance_point(inputs, balance):
 
 def sample(folder, header, netlist, celsius, vddl):
     found = running(folder, header, netlist)
-    dacs = trim_steps(folder, header, netlist, found["bb_v"], vddl)
+    dacs = trim_codes(folder, header, netlist, found["bb_v"], vddl)
     printed = {}
     thresholds = comparator_offsets(folder, header, netlist, found["output_v"])
     for path in ("i", "q"):
         threshold = thresholds[path]
-        mid_volts, steps, transresistance = dacs[path]
-        printed[f"dac_lsb_{path}_mv"] = 1e3 * abs(steps[0])
-        printed[f"dac_range_{path}_mv"] = 1e3 * sum(abs(step) for step in steps)
+        transfer, _ = dacs[path]
+        steps = np.diff(transfer)
+        printed[f"dac_lsb_{path}_mv"] = 1e3 * float(np.mean(steps))
+        printed[f"dac_dnl_{path}_lsb"] = float(np.max(np.abs(steps / np.mean(steps) - 1)))
+        printed[f"dac_range_{path}_mv"] = 1e3 * float(transfer[-1] - transfer[0])
         run_volts = 1e-3 * found[f"offset_{path}_mv"]
         ripple_volts = 1e-3 * found[f"ripple_{path}_mv"]
-        residual, code = offset.calibrate(run_volts, threshold, ripple_volts, mid_volts, steps)
+        residual, code = offset.calibrate(run_volts, threshold, ripple_volts, transfer)
         printed[f"running_{path}_mv"] = found[f"offset_{path}_mv"]
         printed[f"ripple_{path}_mv"] = found[f"ripple_{path}_mv"]
         printed[f"comparator_{path}_mv"] = 1e3 * threshold
         printed[f"code_{path}"] = code
-        printed[f"untrimmed_{path}_mv"] = 1e3 * (run_volts + mid_volts)
+        printed[f"untrimmed_{path}_mv"] = 1e3 * (run_volts + transfer[offset.MID])
         printed[f"offset_{path}_mv"] = 1e3 * residual
     vt = windows.thermal_voltage(celsius)
     first = windows.coefficients(found["grid"], windows.steering(found["bases"], vt), FLO)

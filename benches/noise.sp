@@ -14,6 +14,10 @@ noise: DSB noise figure estimate with one mixer path frozen on at a time
 * feedback resistor, .noise gives that state's noise factor at 100 MHz, and
 * each state lasts a quarter of the LO period, so the estimate is the mean of
 * the four noise factors. It is an estimate, not a periodic noise result.
+* The four states are alike, so the mean is one frozen state: the ON path's
+* R_FB and base noise count in full (gamma = 1 in eq. 3.16 of the dissertation
+* on HBT N-path receivers), and so does the tail's noise at 100 MHz, which the
+* running mixer does not convert to the differential output.
 * Frozen, the ON path would carry the whole tail through its load and drive
 * the bba out of its range, so noiseless DC sources move three quarters of the
 * tail out of the ON load and a quarter into each other load, as the running

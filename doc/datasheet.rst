@@ -169,12 +169,12 @@ sum (rows offset_i and offset_q).
 
 The core, the retimer with the mixer, is drawn by layout/core.py as one cell of 246 by 207 um. The
 script places the kit's npn13G2, rppd and cmim PCells and draws its own straight wires and vias. The
-four quad devices sit in a 2 by 2 square about the RF emitter star, with P0 and P180 on one
-diagonal and P90 and P270 on the other, so the I pair and the Q pair share one centre. One quadrant (C_LO, R_FB, AND
-gate, driver, R_BB and C_BB) is drawn once and placed four times by mirroring about both axes, so
-the four P wires are equal. CK and CKB enter from the south edge beside M, MB, S and SB and split in
-an H to the four gates. `signoff run signoff/core.toml` reports zero DRC errors and an LVS match
-(design notes, section 4). The other blocks are not drawn.
+four quad devices sit in a 2 by 2 square about the RF emitter star, with P0 and P180 on one diagonal
+and P90 and P270 on the other, so the I pair and the Q pair share one centre. One quadrant (C_LO,
+R_FB, AND gate, driver, R_BB and C_BB) is drawn once and placed four times by mirroring about both
+axes, so the four P wires are equal. CK and CKB enter from the south edge beside M, MB, S and SB and
+split in an H to the four gates. `signoff run signoff/core.toml` reports zero DRC errors and an LVS
+match (design notes, section 4). The other blocks are not drawn.
 
 .. figure:: core_layout.png
 
@@ -206,23 +206,26 @@ corners (`make block`).
 10. Limitations
 ===============
 
-The open items are those of signoff/pending, which CI prints after every run. A row that is
-unmet, or not measured because its bench is not built yet, stands there and reads so in section 5.
-The known items at this revision are the following.
+The open items are those of signoff/pending, which CI prints after every run. A binding row that
+is unmet or not yet measured stands there, and reads so in section 5. The known items at this
+revision are the following.
 
-* The noise figure is an estimate from .noise with the switches frozen and scaled by duty, and
-  the method is not yet checked on a known case. It gives about 23 dB (22.6 to 24.7 dB over the
-  corners, noise bench in the clean-clone CI run, extracted core with the other blocks as
-  schematics) against the 10 dB of the stretch row nf.
+* The noise figure is an estimate from .noise with the switches frozen and scaled by duty. The
+  noise bench on the mixer's schematic gives 23.8 dB at tt against the 10 dB of the stretch row
+  nf. The model's noise factor (nf_model_db of the model bench) gives 23.3 to 24.9 dB over the
+  corners. Both are led by the baseband amplifier's input resistors and the trim DAC.
+* Under a 0 dBm blocker 1 GHz out the model loses 1.29 to 1.58 dB of gain against the 1 dB of
+  the stretch row blocker_0dbm. Under the -5 dBm blocker of the binding row the transistors lose
+  at most 0.39 dB.
 * At the crossed corner ss, -40 C, 3.6 V (slow_cold_hv), the lo_buffer testbench on the schematic
   (`make block BLOCK=lo_buffer CORNER=slow_cold_hv`) shows the held CKB output follower at
   1.38 V static against the 1.3 V design budget. The hold-stack cascode peaks at 1.45 V with the
   clock running, 0.05 V under the 1.5 V limit. This corner is outside sign-off.
 * The image rejection with mismatch (irr_model) and the calibrated offsets (offset_i, offset_q)
-  are model figures, with parameters from transistor benches at tt. On the extracted core the
-  window edges spread about twice as far as with the core's schematic (`make offset10g`, 30
-  samples at tt), and a first estimate from those edges gives 17.6 dB at the worst sample against
-  the 25 dB of irr_model.
+  are model figures, with parameters from transistor benches at tt. The model takes the I and Q
+  windows from the simulated quad bases and the baseband skews from an AC run, and it has no
+  phase error from the windows. At four mismatch samples on transistors the image rejection at
+  10 GHz was 31.2 to 44.5 dB, and the model was 2 to 17 dB higher at three of them.
 * Only the core is drawn. The LO buffer, divider, baseband amplifiers, trim DACs and comparators
   are simulated from their schematics with estimated wire loads.
 * The trim is valid at one LO frequency only (section 7).

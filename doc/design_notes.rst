@@ -191,11 +191,10 @@ netlist, whose widths and rises have sigmas of 0.45 to 1.08 ps. The CKB-timed ed
 and P270) spread most. The drawn core is therefore the cause. The likely mechanism is its clock
 load, 81 fF on each of CK and CKB with 43 fF between them against the 20 fF estimated, which slows
 the clock edges at the retimer's lower pairs so that their offsets turn into more time; that has
-not been isolated by a run yet. A first estimate of the image rejection from the extracted edges
-and baseband ratios, taking each path's fundamental from its window's centre and width, gives
-17.6 dB for the worst of the 30 seeds and 31.5 dB for the median. That puts the model's 25 dB row
-(irr_model, every sample) at risk, and the item stands in signoff/pending. The model's own figure
-comes with model_mc.
+not been isolated by a run. A first estimate of the image rejection took each path's window from
+its base's own mid-swing crossings and gave 17.6 dB for the worst of the 30 seeds. The quad steers
+its current by the difference of neighbouring bases, not by each base's level, and the model's
+windows (section 9) give 26.9 dB for the worst of the same 30 seeds, which meets irr_model.
 
 4. Drawn core
 =============
@@ -341,6 +340,18 @@ only runs made side by side were compared for a design choice.
    * - noise
      - 10 s
      - four frozen states
+   * - model
+     - 1 min a corner
+     - chain8g (15 ns at an 8 GHz LO, no DAC or comparator), device, baseband AC, bba decks
+   * - model_mc
+     - 1.7 min a sample
+     - offset10g, 256 DAC codes, comparator DC sweeps, 30 samples
+   * - logic
+     - 4 s
+     - Icarus, every case at six release phases
+   * - flow
+     - 2 min on 2 cores
+     - stock OpenROAD flow and one STA run a corner
 
 The whole `.ci/run` on a clean clone, both configurations side by side with their three planted
 faults, took 604 s of wall time on 8 cores, and 729 s on the last revision (the first cut's took
@@ -452,6 +463,27 @@ The failures met in this first cut are listed below with their cause and fix.
 25. Regenerating the V_CE probe include was left out after the DAC's inner nodes changed, and the
     RF decks stopped with 'RHS invalid' on the removed nodes. A test now regenerates the include
     and compares it with the committed one, and checks that its flat cells are the drawn ones.
+26. The model's gain first fell 1.30 dB below the transistors at tt, with R_in of the mixer cutoff
+    (eq. 3.4) taken as 1 / g_m measured at DC (6.9 ohm, with the extrinsic resistances). C_pi
+    charges through the junction, so R_in is now v_T / I_C (2.2 ohm) and the error is 0.17 to
+    0.66 dB; R_SW keeps the measured g_m.
+27. Eq. 3.20 as printed put the quad's B1dB near -20 dBm, against the transistors' 0.4 dB loss at
+    -5 dBm. The inversion gives (1 + g_m R_degen) to the fifth power in a_3, and a test now checks
+    the coefficient against a numerical inversion.
+28. The bba's compression as a cubic law went negative under a 0 dBm blocker at slow_cold, and the
+    model printed an infinite loss. The bba is now a tanh limiter fitted to its 1 dB point.
+29. model_mc first built each DAC from single-bit steps about mid-scale. The output pair's
+    nonlinearity made the major carry read 1.7 LSB wide in one seed, and the search settled
+    3.1 mV off. The trim run now steps the DAC through all 256 codes.
+30. The I and Q comparator offsets came out equal when each ran alone in a deck under one instance
+    name, since the draw follows the name. Both comparators, and both DACs, now run in one deck
+    under their receiver names.
+31. The model's first noise factor took r_pi from the DC slope (base shot noise a third too low),
+    referred the bba to the corner's temperature instead of 290 K, and left the trim DAC off the
+    bba's summing nodes. All three were mended after the frozen-switch check of section 11.
+32. The quad's cubic first used the terminal g_m, whose extrinsic resistance made a_3 / a_1 twenty
+    times too large, and the model lost 1.7 dB under a -5 dBm blocker against the transistors'
+    0.4 dB. The cubic now takes the junction's g_m with the extrinsic resistance in R_degen.
 
 8. Block figures
 ================
@@ -502,3 +534,280 @@ LSB), and each step settles to within 0.2 LSB in 20 ns. Its full scale follows V
 bench has a perfectly symmetric clock, so its quadrature error reads 0; about 0.2 degrees follow
 from each mV of clock duty error. The comparator's MOS nodes overshoot VDDL by 0.14 to 0.23 V at
 the reset edge, and its input range was run from VCC - 0.7 V to VCC - 1.4 V only.
+
+9. Model
+========
+
+model/ holds the LTI model of the dissertation on HBT N-path receivers (chapters 3.3 and 3.4) with
+the baseband amplifier, the comparator and the trim DAC, one module per quantity. The command bench
+model (benches/model_bench.py) takes every parameter from its own decks at the corner that signoff
+sets, in benches/model/, and prints the model's figures beside the transistors'.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+     - tt
+     - slow_cold
+     - fast_hot
+   * - tail current (ON device current)
+     - chain8g: lo_buffer, divider, extracted core, two bbas, 8 GHz LO, tone
+     - 11.69 mA
+     - 9.25 mA
+     - 14.87 mA
+   * - g_m and beta at the ON current
+     - device: the quad device as drawn, DC sweep to the tail current
+     - 0.144 S, 484
+     - 0.119 S, 563
+     - 0.181 S, 566
+   * - f_T at the ON current, C of an OFF device
+     - device_ac
+     - 329 GHz, 15.0 fF
+     - 313 GHz, 17.7 fF
+     - 344 GHz, 12.4 fF
+   * - LO swing and edge time at the bases
+     - chain8g, bases over the last 5 ns
+     - 400 mV, 17.0 ps
+     - 341 mV, 18.4 ps
+     - 473 mV, 15.8 ps
+   * - baseband load, feedback divider, bba gain at 100 MHz
+     - baseband: schematic mixer paths with the quad device off, bba, AC
+     - 222 ohm, 0.991, 3.84
+     - 234 ohm, 0.987, 3.80
+     - 209 ohm, 0.994, 3.81
+   * - bba 1 dB point at 1 GHz, input noise at 100 MHz
+     - bba_1db (ten drives in one transient), bba_noise
+     - 358 mV, 7.5 nV/rtHz
+     - 353 mV, 6.9 nV/rtHz
+     - 356 mV, 7.8 nV/rtHz
+
+The quad's windows come from the simulated base voltages through the steering law of chapter 3.2.1
+(eq. 3.1) extended to four devices, f_n = exp(v_n / v_T) / sum exp(v_k / v_T), so that the same
+windows mix down and, since the common emitter follows the highest base, mix up. gamma is N |c_1|^2
+of those windows (0.202 at every corner, against 2 / pi^2 for ideal windows). The overlap loss of
+chapter 3.3.3 is the average of I_tail f_n (1 - f_n) / v_T, a shunt on each path (260 to 366 ohm).
+For triangular edges this equals g_m tau / (Psi T), the exact integral of eq. 3.9, which is half the
+bound of eq. 3.10; a test checks the two against each other. The port impedance is R_SW (eq. 3.2)
+in series with the gamma-scaled baseband load returned through the feedback divider (eq. 3.3), in
+parallel with the harmonic shunt Z_sh (eq. 3.6).
+
+The inversion of V_in = v_T ln(I / I_S) + R_degen I gives a_3 with (1 + g_m R_degen) to the fifth
+power. Eq. 3.20 prints the third power, which at g_m R_degen = 23 puts B1dB near -20 dBm, against
+the 0.4 dB that the transistors lose at -5 dBm; the model uses the fifth power, and a test checks
+it against a numerical inversion. The bba is taken as a tanh limiter fitted to its 1 dB point, so
+that the cross-compression of a large blocker stays positive.
+
+model_gain was met on the second of two recorded attempts. The table below gives both, from
+`signoff sim signoff/divqn.toml model --corner tt,slow_cold,fast_hot` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - R_in of the mixer cutoff (eq. 3.4)
+     - Model gain at tt
+     - Transistors at tt
+     - gain_error_db
+   * - 1
+     - 1 / g_m measured at DC (6.9 ohm, with the extrinsic emitter and base resistance)
+     - 12.73 dB, S11 -9.5 dB
+     - 14.03 dB, S11 -10.2 dB
+     - 1.30 dB at tt
+   * - 2
+     - v_T / I_C (2.2 ohm), the junction through which C_pi charges; R_SW keeps the measured g_m
+     - 13.37 dB, S11 -10.2 dB
+     - 14.03 dB, S11 -10.2 dB
+     - 0.66, 0.17, 0.26 dB at tt, slow_cold, fast_hot
+
+The model stays below the transistors at tt and fast_hot and above them at slow_cold. Its S11 is
+within 0.05 dB of the transistors' at tt and fast_hot and 1.8 dB better at slow_cold. Under a
+-5 dBm blocker 1 GHz out the model loses 0.42 to 0.53 dB over the corners, where the transistors
+(lo8g) lose 0.31 to 0.39 dB, and under 0 dBm it loses 1.29 to 1.58 dB against the 1 dB of the
+stretch row blocker_0dbm. The quad's exponential is that of its junction (g_m = I_C / v_T), and the
+extrinsic part of the measured 1 / g_m degenerates it like the source.
+
+The model's image rejection uses the steering windows and the baseband skews of offset10g. With
+these windows an error in any one crossing time moves only the I and Q gains to first order, and
+the retimer fires P0 and P180 (and P90 and P270) from edges of the same clock, half an LO period
+apart, so the window model gives no phase error. On the transistors the phase error is 0.7 to 2.3
+degrees at four seeds. lo10g run at four mismatch seeds with the bases saved (outside sign-off)
+gave 44.5, 35.9, 41.8 and 31.2 dB against 46.8, 53.4, 37.0 and 40.9 dB from the model's windows of
+the same runs. The model is therefore 2 to 17 dB optimistic there, since the phase error that
+mismatch adds after the windows is missing from it, and a window edge taken at each base's own
+mid-swing (the first estimate of section 3) was 2 to 11 dB pessimistic. The transistors met the
+30 dB of the specification's irr row at all four seeds.
+
+model_mc runs, for each mismatch sample, offset10g (running offsets, ripple at the comparator filter
+nodes, base voltages, baseband AC), the I and Q trim DACs with their bbas through all 256 codes, and
+a DC sweep of both comparators' preamplifiers, all under their receiver instance names so that each
+takes its own draw. The model's SAR, the same sequence as rtl/cal_sar.sv, searches the sum of the
+running offset, the DAC's output at each code, the ripple at both signs and the comparator's
+threshold. The table below gives the record of `signoff sim signoff/divqn.toml model_mc --corner tt
+--samples 30` on the extracted core, in mV at the bba outputs unless marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Range over 30 samples
+   * - running offset I, Q
+     - 16.6, 1.7
+     - 26.7, 25.6
+     - -35.8 to 74.5, -61.9 to 51.5
+   * - untrimmed offset I, Q (DAC at mid-scale)
+     - 16.4, 1.7
+     - 26.8, 26.8
+     - -43.8 to 74.2, -60.6 to 59.8
+   * - comparator threshold I, Q
+     - -0.06, -0.01
+     - 0.32, 0.30
+     - -0.68 to 0.70
+   * - DAC LSB; span; largest DNL
+     - 1.50; 383.5; 0.13 LSB
+     - 0.005; 1.2
+     - DNL up to 0.69 LSB
+   * - LO ripple at the filter nodes
+     - 0.013
+     - 0.0002
+     - 0.013 to 0.014
+   * - offset after calibration I, Q
+     - -0.79, -0.91
+     - 0.52, 0.45
+     - -2.09 to -0.05, -1.81 to 0.07
+   * - image rejection (dB)
+     - 40.3
+     - 8.8
+     - 26.9 to 58.1
+
+offset_i reads -2.34 to 0.76 mV and offset_q -2.27 to 0.45 mV at 3 sigma about the mean, against
++-6 mV. The residual sits below the comparator's threshold by up to one LSB, since the search keeps
+a trial bit when the comparator reads low. The comparator's offset is that of its preamplifier, 0.3
+mV sigma with 40 instances a side, about half the 0.57 mV that a 10% area draw per instance gives.
+The planted fault comparator_pair_m draws each side as one instance with m=40; the same 30 samples
+then give comparator thresholds of 1.6 mV sigma and offset_i of -6.69 to 3.44 mV at 3 sigma, so the
+fault is caught by 0.7 mV, and offset_q of -5.46 to 4.80 mV.
+
+10. Calibration logic
+=====================
+
+RSTN is asynchronous to CALCLK. cal_sar clears its search at once when RSTN falls and releases it
+through two flip-flops on CALCLK, so the search leaves reset on the second edge after RSTN rises and
+its first trial starts a whole cycle later. The first decision falls on the fourth edge after the
+release, and CALDONE rises 0.34 to 0.36 us after RSTN, depending on its phase to CALCLK.
+
+The logic bench (benches/logic_tb.sv, run in Icarus by benches/logic.py) drives cal_sar from a
+model of the trim DAC and the clocked comparator, with the DAC's output reaching the comparator
+12 ns late, so a decision taken at the wrong strobe would act on the previous code. Each case below
+runs at six phases of the RSTN release, and the expected code is computed without the RTL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Expected code
+   * - offsets of both signs, large and near zero
+     - the last code whose comparator input reads low, by a scan of all 256 codes
+   * - offsets beyond +-200 mV in both directions
+     - 0 or 255
+   * - comparator offsets of about 3 mV
+     - as above, with the comparator's threshold
+   * - bit-weight errors of 0.3 to 3 %, with and without comparator offset
+     - as above
+   * - two top bits 2.5 and 3 % short, so that the DAC folds back at its major carries
+     - the bit-by-bit rule of a binary search
+   * - a second reset after a finished search, and a reset during a search
+     - the code of the new search
+
+The bench also checks that the codes hold after CALDONE, that the outputs take their reset state as
+soon as RSTN falls, before any clock edge, and that no output bit is X or Z at any clock edge. It
+gives failures 0, cal_time_us 0.36 and unknown_outputs 0. The search settles on the low side of the
+comparator's threshold, so the residual lies between -1 LSB and 0 about it (-0.76 mV on average at
+tt). A test runs the model's SAR (model/offset.py) against rtl/cal_sar.sv in Icarus on ten decision
+tables, five of them random, and the two agree.
+
+On transistors the cal bench now runs to 520 ns, measures CALDONE first and averages the residual
+over 30 ns starting 40 ns after it; a missing CALDONE ends the run with no figures. At tt CALDONE
+came 0.351 us after the release, and the residuals of the nine runs (three corners, three seeds) are
+those of the first cut to five digits, 2.64 mV at worst (slow_cold), since only CALDONE moved.
+
+The logic goes through the stock OpenROAD flow of the kit by flow/flow.py (CORNERS = slow fast, 5%
+early and late derate, CALCLK 20 ns). The die is 118.4 um square, with 124 standard cells (28
+flip-flops, 5 clock buffers) at 33% utilisation. Detailed routing ends with 0 violations after five
+passes. The slack is taken by OpenROAD's STA once per corner on 6_final.odb with the flow's own
+parasitics and only that corner's Liberty loaded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup
+     - Hold
+   * - slow (1.08 V, 125 C)
+     - 4.911 ns
+     - 0.372 ns
+   * - fast (1.32 V, -40 C)
+     - 5.429 ns
+     - 0.128 ns
+
+The clock tree names its buffers after the clock port in_vec[0], and the SPEF reader could not find
+those bracketed names, which left the clock pins without parasitics. The post-CTS step renames only
+those buffers, since renaming every bracketed instance made the extractor write names that the SPEF
+reader rejects. A whole flow run takes about 2 minutes on 2 cores.
+
+11. Noise
+=========
+
+The nf stretch row is an estimate from .noise with one switch frozen on at a time, each state
+weighted by its duty of 1/4. The noise bench runs the mixer's schematic, and signoff labels its
+figure so; it gives 23.8 dB at tt. With one switch frozen the path is a time-invariant circuit, so
+the method was checked on such a circuit alone: the quad device at 11.7 mA with its base lifted,
+R_FB as the kit's rppd, a 50 ohm source and a noiseless load (benches/noise_check). There the noise
+factor is
+
+F = T/T0 (1 + (R_FB + r_b + r_e) / R_S) + 2 q I_B Z_b^2 / (4 k T0 R_S) + 2 q I_C Z_c^2 / (4 k T0 R_S)
+
+with Z_b = (beta R_FB' - r_pi) / (beta + 1), Z_c = (r_pi + R_FB') / (beta + 1) and R_FB' = R_FB +
+r_b, the form of eq. 3.16 with gamma = 1 and no load term. By hand it gives 32.08 (15.06 dB) and
+.noise 32.27 (15.09 dB), each term within 2%; the rest is the model's parasitic base resistance.
+
+The four frozen states are alike, so the estimate equals one state, and every source of the ON
+path counts with gamma = 1, where eq. 3.16 scales R_FB by gamma, base shot noise by gamma^2 and the
+load through R_L. No duty weight can turn one into the other. The five largest contributions to
+the estimate at tt (P0 frozen, output v(ip, in) at 100 MHz, F = 239.5) are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Share
+     - What it is
+   * - xbba_i.xfeedback.xrinp
+     - 11.9 %
+     - 960 ohm input resistor of the I bba, from the ON collector
+   * - xbba_i.xfeedback.xrinn
+     - 10.9 %
+     - 960 ohm input resistor of the I bba, from the OFF path P180
+   * - xfb0.xrfb
+     - 8.9 %
+     - R_FB of the ON path
+   * - xdac_i.xliftp
+     - 7.0 %
+     - 66 kohm base-lift resistor of the I trim DAC's output pair
+   * - xdac_i.xliftn
+     - 6.7 %
+     - the same, other side
+
+By block the bba gives 43.6 %, the trim DAC 30.1 %, the tail 9.7 %, R_FB 8.9 %, the quad device
+4.5 % and R_BB 2.8 %. The model's noise factor (eq. 3.16 with the bba's input noise, the trim DAC
+on its summing nodes) is 24.9 dB at tt, 1.1 dB above the estimate. Both are led by the baseband.
+Term by term they differ by more than 3 dB: the estimate counts R_FB 7 dB and base shot noise about
+14 dB higher through gamma = 1, and it takes the tail's noise at 100 MHz in full, which the running
+mixer converts only near the LO and its odd harmonics (there the 600 fF base capacitor holds it to
+about the source's own noise); the model puts less signal on the bba input than the frozen path
+(0.56 against 0.75 of the EMF), so its bba term is larger. A receiver that meets the 10 dB row
+needs a baseband whose input resistance is the match itself and a trim DAC without the lift
+resistors' noise, besides a smaller R_FB.
+

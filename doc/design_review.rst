@@ -12,8 +12,7 @@ divqn design review findings
 
 The plan was reviewed against the specification by working concrete cases through it at the worst
 corner, with real loads. Each finding below states the failing case, its severity, the fix taken
-into the design and the test or run that covers it. Where the covering run belongs to a later
-delivery step, it is marked as not yet run. No limit of the specification was eased.
+into the design and the test or run that covers it. No limit of the specification was eased.
 
 2. Findings on the plan
 =======================
@@ -42,15 +41,16 @@ The findings DR1 to DR11 are listed in the table below.
      - Blocks the specification
      - LOHOLD unbalances the lo_buffer input by at least 0.3 V after the coupling capacitors
        (0.33 to 0.50 V over the corners).
-     - cal bench, which prints lo_toggles (0 at tt) and takes 1.9 min of CPU a seed; at slow_cold
-       and fast_hot the bench does not yet run in every seed
+     - cal bench, which prints lo_toggles (0 in every corner and seed) and takes 1.1 to 1.4 min of
+       CPU a seed
    * - DR3
      - The static-LO offset is not the running offset. A code found with the LO static leaves 30 to
        90 mV once the LO runs.
      - Blocks the specification
      - The product calibrates with the clock running. The model adds the offset of an LO-running
        bench for each mismatch sample, and its SAR acts on the sum. DAC range plus or minus 200 mV.
-     - offset_i and offset_q through model_mc with the untrimmed rows (not yet run, model pending)
+     - offset_i and offset_q through model_mc with the untrimmed rows: -2.34 to 0.76 mV and -2.27
+       to 0.45 mV at 3 sigma, untrimmed up to 97 mV (30 samples, tt)
    * - DR4
      - The symmetric schematic has no offset, so any DAC of the right polarity passes.
      - Costs a row
@@ -88,12 +88,14 @@ The findings DR1 to DR11 are listed in the table below.
        then cuts the ON device off.
      - Minor
      - 12 mA kept for the binding row; the 0 dBm row stays a stretch figure.
-     - blocker_loss at slow_cold; blocker_0dbm (not yet run, model pending)
+     - blocker_loss at slow_cold, 0.39 dB; blocker_0dbm on the model, 1.29 to 1.58 dB (stretch,
+       unmet)
    * - DR10
      - With one 10% instance per DAC bit the 30-sample 3 sigma residual has a median near 10 mV.
      - Costs a row
      - Weights from rppd degeneration of 0.4 V or more, or from unit cells.
-     - offset_i and offset_q with DAC steps from transistor benches (not yet run, model pending)
+     - offset_i and offset_q with the DAC's 256 codes from transistor runs of each sample; largest
+       DNL 0.69 LSB over 30 samples
    * - DR11
      - Four follower sinks swinging about 70 fF by 0.6 V in 10 ps need about 28 mA, not 20 mA.
      - Minor
@@ -133,8 +135,8 @@ shows it, where the part exists.
      - The LO-running offset bench must hold lo_buffer, divider and retimer with mismatch. The DAC
        range is set from its result, and the model's SAR clips at that range.
      - offset10g holds lo_buffer, divider, the extracted core, the bbas and the comparators with
-       mismatch; 30 seeds at tt give 97 mV at 3 sigma against the DAC's +-200 mV (design notes);
-       model_mc not yet built
+       mismatch; 30 seeds at tt give 97 mV at 3 sigma against the DAC's +-192 mV, and model_mc's
+       search stays inside the codes 79 to 167
    * - DR14
      - The trim holds only at the LO frequency used at reset. The window-width offset scales with
        the LO frequency, so codes found at 5 GHz leave about 29 mV at 10 GHz.
@@ -148,8 +150,7 @@ shows it, where the part exists.
 
 The first cut was read as netlists and waveforms, and the plan for the drawn core, the model and
 the logic was read against the specification. The findings DR15 to DR22 are listed in the table
-below. Covers that belong to the model and the calibration logic's own bench are marked not yet
-run.
+below.
 
 .. list-table::
    :header-rows: 1
@@ -182,20 +183,23 @@ run.
        held a comparator.
      - Costs a row
      - The comparators load the bba in offset10g, which prints the LO ripple at each filter node.
-     - offset10g (30 samples, make target); model_mc not yet run
+     - model_mc at 30 samples, which adds each sample's ripple to every decision at both signs
+       and keeps the worse residual (offset_i, offset_q)
    * - DR18
      - The quad device's g_m at the operating point is a quarter of its g_m in its window, which
        puts the model's gain 0.54 dB low.
      - Costs a row
      - The model takes g_m and beta at the ON current.
-     - model_gain (not yet run, model pending)
+     - model_gain at every corner: 0.66, 0.17 and 0.26 dB at tt, slow_cold and fast_hot
+       (model bench, extracted core)
    * - DR19
      - The two-stage reset synchroniser moves CALDONE by two CALCLK cycles, past the cal bench's
        residual window.
      - Costs a row
      - The cal bench runs to about 520 ns and averages from 40 ns after CALDONE, every measure
        guarded.
-     - calibration (not yet run, comes with the synchroniser)
+     - calibration at every corner and seed: CALDONE 0.351 us after the release, residuals
+       unchanged (2.64 mV at worst)
    * - DR20
      - A longer P wire moves one edge by about 0.07 ps per fF, so no drawable slip of it pulls
        core_irr under 30 dB.
@@ -208,8 +212,8 @@ run.
    * - DR21
      - The CI budget summed to 264 CPU minutes, and the SAR fault reran nine cal transients.
      - Misses the 30 minute aim
-     - RF runs at most 6 min of CPU each; offset10g about 8 ns; the SAR fault moves to the logic
-       bench with the next delivery step.
+     - RF runs at most 6 min of CPU each; offset10g about 8 ns; the SAR fault aims at the logic
+       bench, which takes 4 s.
      - CPU time of each bench and the CI wall time, in the design notes and the README
    * - DR22
      - The frozen-switch noise estimate is 21.4 to 23.3 dB, led by the bba input resistors, the
@@ -217,4 +221,5 @@ run.
      - Minor (stretch row)
      - The model prints its noise factor term by term beside the estimate; a noise redesign is
        later work.
-     - nf (stretch); the model's NF not yet run
+     - nf (stretch), 23.8 dB at tt on the mixer's schematic; the model's noise factor, 24.9 dB
+       at tt, printed term by term; the method checked on a known case (design notes, section 11)

@@ -11,13 +11,17 @@ the bba's input noise added.
           + (r_pi + gamma R_FB + beta R_S)^2 / (beta^2 R_L R_S)   baseband load
 
 R_L is the gamma-scaled baseband load in parallel with the losses. The bba
-term is its input noise density over the source's, 4 k T R_S, referred to the
-source through the model's gain from the source EMF to the bba input.
+term is its input noise density, with the trim DAC on its summing nodes, over
+the source's 4 k T0 R_S at T0 = 290 K, referred to the source through the
+model's gain from the source EMF to the bba input. The collector term is kept
+as eq. 3.16 prints it; for an ideal device it is twice what 2 q I_C gives,
+and it is below 0.2 here.
 """
 
 import math
 
 BOLTZMANN = 1.380649e-23
+REFERENCE_KELVIN = 290.0
 
 
 def terms(gamma, r_fb, r_pi, beta, r_load, source_ohms=50.0):
@@ -30,9 +34,9 @@ def terms(gamma, r_fb, r_pi, beta, r_load, source_ohms=50.0):
     }
 
 
-def bba_term(input_density, gain_to_input, kelvin, source_ohms=50.0):
+def bba_term(input_density, gain_to_input, source_ohms=50.0):
     """input_density in V/sqrt(Hz) at the bba's differential input; gain_to_input is V_in,diff / V_EMF."""
-    return input_density ** 2 / (4 * BOLTZMANN * kelvin * source_ohms * abs(gain_to_input) ** 2)
+    return input_density ** 2 / (4 * BOLTZMANN * REFERENCE_KELVIN * source_ohms * abs(gain_to_input) ** 2)
 
 
 def figure_db(contributions):

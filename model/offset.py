@@ -6,9 +6,9 @@
 
 The code starts at mid-scale with the MSB as the trial bit. At each strobe a
 high comparator (output too high) clears the trial bit, and either way the
-next bit is set. After the LSB's decision the code holds. The DAC steps come
-from the trim_dac run of the same sample, so the search clips at the DAC's
-range by itself.
+next bit is set. After the LSB's decision the code holds. The DAC's output
+at every code comes from the trim_dac run of the same sample, so the search
+meets the DAC's own steps and clips at its range by itself.
 """
 
 BITS = 8
@@ -29,7 +29,7 @@ def search(decide):
 
 
 def dac_volts(code, mid_volts, steps):
-    """DAC output referred to the bba output, from the mid-code value and each bit's step.
+    """DAC output of an ideal superposition of bit steps about mid-scale.
 
     steps[b] is the change when bit b is set against its mid-code state, so
     the MSB's step is taken downward from mid-scale."""
@@ -41,19 +41,21 @@ def dac_volts(code, mid_volts, steps):
     return total
 
 
-def calibrate(running, comparator, ripple, mid_volts, steps):
+def calibrate(running, comparator, ripple, transfer):
     """Residual after the search, worst of the ripple caught at either sign.
 
-    The comparator decides high when its input exceeds its own offset. The
-    strobe meets the LO ripple at one fixed phase, unknown here, so the search
-    runs with the ripple added at both signs and the larger residual counts."""
+    transfer[code] is the DAC's part of the output at each code. The
+    comparator decides high when its input exceeds its own offset. The strobe
+    meets the LO ripple at one fixed phase, unknown here, so the search runs
+    with the ripple added at both signs and the larger residual counts."""
+    if len(transfer) != 1 << BITS:
+        raise ValueError(f"the DAC transfer has {len(transfer)} codes, not {1 << BITS}")
     worst = None
     for sign in (1, -1):
         def decide(code):
-            return running + dac_volts(code, mid_volts, steps) + sign * ripple > comparator
+            return running + transfer[code] + sign * ripple > comparator
         code, _ = search(decide)
-        residual = running + dac_volts(code, mid_volts, steps)
+        residual = running + transfer[code]
         if worst is None or abs(residual) > abs(worst[0]):
             worst = (residual, code)
     return worst
-

@@ -59,6 +59,8 @@ def test_samples_and_statistics():
     assert (rows["offset"]["Minimum"], rows["offset"]["Typical"], rows["offset"]["Maximum"]) == ("-2", "1", "4")
     assert (rows["residual"]["Minimum"], rows["residual"]["Typical"], rows["residual"]["Maximum"]) == ("0.25", "2", "7")
     assert rows["offset"]["Limit"] == "-6 to 6, mean +-3 sigma of 3 samples"
+    assert rows["untrimmed"]["Limit"] == "reported, mean +-3 sigma of 3 samples"
+    assert (rows["untrimmed"]["Minimum"], rows["untrimmed"]["Typical"], rows["untrimmed"]["Maximum"]) == ("-40", "10", "60")
     assert rows["offset"]["Conditions"].endswith("(tt only)")
 
 
@@ -75,6 +77,7 @@ def test_status_and_source():
         "nf": "unmet (stretch)",
         "model_gain": "not measured",
         "ripple": "met, partly measured",
+        "untrimmed": "partly measured (stretch)",
     }
     assert rows["offset"]["Source"] == "model (schematic)"
     assert rows["model_gain"]["Source"] == "model"
@@ -100,7 +103,8 @@ def test_limits_on_both_sides(tmp_path, values, status):
 
 def test_row_missing_from_values_is_listed(tmp_path):
     rows = table(write_values(tmp_path, "gain,tt,14,dB,schematic\n"))
-    assert list(rows) == ["gain", "loss", "offset", "residual", "power", "failures", "nf", "model_gain", "ripple"]
+    assert list(rows) == ["gain", "loss", "offset", "residual", "power", "failures", "nf", "model_gain",
+                          "untrimmed", "ripple"]
     assert rows["loss"]["Status"] == "not measured"
     assert rows["loss"]["Typical"] == ""
     assert rows["gain"]["Status"] == "met, partly measured"

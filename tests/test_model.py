@@ -206,10 +206,9 @@ def test_noise_terms_eq_3_16():
 
 
 def test_bba_noise_referred_to_the_source():
-    kelvin = 290
-    source = math.sqrt(4 * noise.BOLTZMANN * kelvin * 50)
-    assert noise.bba_term(source, 1.0, kelvin) == pytest.approx(1.0)
-    assert noise.bba_term(source, 2.0, kelvin) == pytest.approx(0.25)
+    source = math.sqrt(4 * noise.BOLTZMANN * 290 * 50)
+    assert noise.bba_term(source, 1.0) == pytest.approx(1.0)
+    assert noise.bba_term(source, 2.0) == pytest.approx(0.25)
 
 
 # --------------------------------------------------------------------------
@@ -222,28 +221,45 @@ def test_search_settles_below_the_crossing():
         assert code == target and tried[0] == 128 and len(tried) == 8
 
 
-def test_calibration_with_an_ideal_dac_clips_at_its_range():
+def ideal(mid=0.0):
     steps = [1e-3 * (1 << bit) for bit in range(8)]
-    residual, code = offset.calibrate(0.0405, 0.0, 0.0, 0.0, steps)
+    return [offset.dac_volts(code, mid, steps) for code in range(256)]
+
+
+def test_superposed_steps_make_a_binary_dac():
+    transfer = ideal(0.5)
+    assert transfer[128] == pytest.approx(0.5) and transfer[0] == pytest.approx(0.5 - 0.128)
+    assert np.allclose(np.diff(transfer), 1e-3)
+
+
+def test_calibration_with_an_ideal_dac_clips_at_its_range():
+    residual, code = offset.calibrate(0.0405, 0.0, 0.0, ideal())
     assert code == 87 and residual == pytest.approx(-0.0005, abs=1e-9)
-    residual, code = offset.calibrate(-0.5, 0.0, 0.0, 0.0, steps)
+    residual, code = offset.calibrate(-0.5, 0.0, 0.0, ideal())
     assert code == 255 and residual == pytest.approx(-0.5 + 0.127)
-    residual, code = offset.calibrate(0.5, 0.0, 0.0, 0.0, steps)
+    residual, code = offset.calibrate(0.5, 0.0, 0.0, ideal())
     assert code == 0 and residual == pytest.approx(0.5 - 0.128)
+    with pytest.raises(ValueError):
+        offset.calibrate(0.0, 0.0, 0.0, ideal()[:255])
 
 
 def test_calibration_lands_on_the_comparator_offset():
-    steps = [1e-3 * (1 << bit) for bit in range(8)]
-    residual, _ = offset.calibrate(0.0, 0.004, 0.0, 0.0, steps)
+    residual, _ = offset.calibrate(0.0, 0.004, 0.0, ideal())
     assert 0.003 <= residual <= 0.004
-    residual, _ = offset.calibrate(0.0, -0.004, 0.0, 0.0, steps)
+    residual, _ = offset.calibrate(0.0, -0.004, 0.0, ideal())
     assert -0.005 <= residual <= -0.004
 
 
+def test_a_gap_at_the_major_carry_shows_in_the_residual():
+    transfer = ideal()
+    transfer[:128] = [value - 0.003 for value in transfer[:128]]
+    residual, code = offset.calibrate(0.0015, 0.0, 0.0, transfer)
+    assert code == 127 and residual == pytest.approx(0.0015 - 0.001 - 0.003)
+
+
 def test_ripple_counts_at_its_worse_sign():
-    steps = [1e-3 * (1 << bit) for bit in range(8)]
-    calm, _ = offset.calibrate(0.0103, 0.0, 0.0, 0.0, steps)
-    rough, _ = offset.calibrate(0.0103, 0.0, 0.002, 0.0, steps)
+    calm, _ = offset.calibrate(0.0103, 0.0, 0.0, ideal())
+    rough, _ = offset.calibrate(0.0103, 0.0, 0.002, ideal())
     assert abs(rough) > abs(calm)
 
 
@@ -286,14 +302,14 @@ def test_balance_point_in_both_directions():
         model_mc.balance_point(inputs, np.cos(400 * inputs))
 
 
-def test_dac_steps_known_answer():
+def test_dac_transfer_known_answer():
     transresistance = -4000.0
-    currents = np.array([1e-6] + [1e-6 + (-1 if bit == 7 else 1) * 1e-7 * (1 << bit) for bit in range(8)])
+    currents = 1e-6 + 1e-7 * (np.arange(256) - 128)
     outputs = 0.02 + transresistance * currents
-    mid, steps, fitted = model_mc.dac_model(outputs, currents)
+    transfer, fitted = model_mc.dac_transfer(outputs, currents)
     assert fitted == pytest.approx(transresistance)
-    assert mid == pytest.approx(-0.004)
-    assert steps[0] == pytest.approx(-4e-4) and steps[7] == pytest.approx(-4e-4 * 128)
+    assert transfer[128] == pytest.approx(-0.004)
+    assert transfer[1] - transfer[0] == pytest.approx(-4e-4)
 
 
 def test_netlist_readers(tmp_path):

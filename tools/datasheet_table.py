@@ -26,6 +26,7 @@ SOURCES = {
 # benches whose figures come from the Python model
 MODEL_BENCHES = {"model", "model_mc"}
 
+# values for each statistic, the mean less and plus 3 sigma
 STATISTIC_VALUES = {"3sigma": 2}
 
 
@@ -170,7 +171,7 @@ def limit_text(row):
     elif high is not None:
         text = f"at most {high:g}"
     else:
-        text = "none"
+        text = "reported"
     samples = row.get("samples")
     if samples and row.get("statistic") == "3sigma":
         text += f", mean +-3 sigma of {samples} samples"
@@ -243,7 +244,7 @@ def status_text(row, entries, corner_names):
     else:
         status = "unmet"
     if entries and not complete(row, entries, corner_names):
-        status += ", partly measured"
+        status = "partly measured" if status == "measured" else status + ", partly measured"
     if row.get("stretch"):
         status += " (stretch)"
     return status

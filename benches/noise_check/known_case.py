@@ -9,15 +9,15 @@ noise voltages in series with R_FB and with the emitter pass as the source
 does, and the load cancels, so
 
     F = T/T0 (1 + (R_FB + r_b + r_e) / R_S)
-        + (2 q I_B + S_flicker) Z_b^2 / (4 k T0 R_S)
+        + (2 q I_B + K_F I_B^A_F / f^B_F) Z_b^2 / (4 k T0 R_S)
         + 2 q I_C Z_c^2 / (4 k T0 R_S)
 
     Z_b = (beta R_FB' - r_pi) / (beta + 1),  Z_c = (r_pi + R_FB') / (beta + 1)
 
 with R_FB' = R_FB + r_b, r_pi = 1 / g_pi and beta = g_m / g_pi of the
-intrinsic device. This is eq. 3.16 of the dissertation on HBT N-path
-receivers (chapter 3.4.3) with gamma = 1, no load term, and each device
-source written with its own density.
+intrinsic device. It has the form of eq. 3.16 of the dissertation on HBT
+N-path receivers (chapter 3.4.3) with gamma = 1 and no load term, with each
+device source written with its own density rather than through r_pi.
 """
 
 import math

@@ -85,3 +85,12 @@ figure  = "model.gain_error_db"
 max     = 1
 unit    = "dB"
 about   = "model against transistors"
+
+[[spec]]
+name      = "untrimmed"
+figure    = "model_mc.untrimmed_i_mv"
+samples   = 3
+statistic = "3sigma"
+stretch   = true
+unit      = "mV"
+about     = "offset before calibration"

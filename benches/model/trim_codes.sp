@@ -1,7 +1,7 @@
-model trim_steps: trim DAC codes at the bba output
+model trim_codes: trim DAC codes at the bba output
 * ==========================================================================
-* trim_steps.sp
-* Trim DAC currents and bba outputs at each bit
+* trim_codes.sp
+* Trim DAC currents and bba outputs at every code
 * ==========================================================================
 
 .include @HEADER@
@@ -26,8 +26,8 @@ cl_in   in     0 0.5p
 cl_qp   qp     0 0.5p
 cl_qn   qn     0 0.5p
 
-* mid-scale
-vb7     b7     0 @HIGH@
+* code lines, stepped through every code by the control block
+vb7     b7     0 0
 vb6     b6     0 0
 vb5     b5     0 0
 vb4     b4     0 0
@@ -38,13 +38,7 @@ vb0     b0     0 0
 
 .control
 set num_threads=1
-op
-let out_i_mid = v(ip) - v(in)
-let dac_i_mid = i(vsenip) - i(vsenin)
-let out_q_mid = v(qp) - v(qn)
-let dac_q_mid = i(vsenqp) - i(vsenqn)
-print out_i_mid dac_i_mid out_q_mid dac_q_mid
-@TOGGLES@
+@CODES@
 .endc
 
 .end

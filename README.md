@@ -77,14 +77,32 @@ run, except the schematic ripple, which ripple5g gave before the layout.
 | calibration | at most 6 mV | | 2.64 mV | cal, slow_cold, seed 1 of 3 |
 | cal_ripple (project row) | at most 1 mV | 0.37 mV | 0.36 mV | ripple5g, fast_hot |
 | bba_pm_dm, bba_pm_cm | at least 45 deg | | 81.1, 82.3 deg | bba_loop, fast_hot, holds no core |
-| nf (stretch) | at most 10 dB | | 22.6 to 24.7 dB, an estimate | noise, fast_hot worst (clean-clone run) |
+| nf (stretch) | at most 10 dB | 23.8 dB, an estimate | | noise, tt, mixer schematic |
+
+The model's rows come from the model and model_mc benches, whose parameters and transistor
+reference are simulated on the extracted core at the same corner, and the logic's rows from its
+own benches (`signoff sim` of model at the three corners, of model_mc at 30 samples at tt, and of
+logic and flow).
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| model_gain | at most 1 dB | 0.66 dB (model 13.37 dB, transistors 14.03 dB) | model, tt; 0.17 and 0.26 dB at slow_cold and fast_hot |
+| irr_model | at least 25 dB | 26.9 dB, worst of 30 samples | model_mc, tt |
+| offset_i, offset_q | within 6 mV at 3 sigma | -2.34 to 0.76 mV, -2.27 to 0.45 mV | model_mc, tt |
+| untrimmed_i, untrimmed_q (reported) | | -63.9 to 96.6 mV, -78.7 to 82.1 mV at 3 sigma | model_mc, tt |
+| blocker_0dbm (stretch) | at most 1 dB | 1.29 to 1.58 dB | model |
+| cal_time | at most 5 us | 0.36 us | logic |
+| logic_bench, logic_reset | no failure, no unknown output | 0, 0 | logic |
+| flow_routed | no violation | 0 | flow |
+| slack_slow, slack_fast | at least 0 ns | 0.372 ns, 0.128 ns (hold) | flow |
 
 The extracted core costs 0.4 to 0.8 dB of conversion gain against its LVS schematic (0.12 dB
 against the schematic with its wire estimates, core10g), mostly through the clock and baseband
-wiring (doc/design_notes.rst, section 4). The calibration ended 0.31 us after the release of RSTN
-in every seed, with no LO edge while held. The model, model_mc, logic and flow rows are not built
-yet and stand in signoff/pending with the other open items. The whole sign-off of both
-configurations, `make test`, is what CI runs; its log gives every figure at every corner.
+wiring (doc/design_notes.rst, section 4). The calibration ends 0.35 us after the release of RSTN,
+with no LO edge while held. The model meets the transistors' gain within 0.7 dB, and the four
+planted faults each fail their row. The datasheet, doc/datasheet.rst, gives every row at every
+corner; the open items are in signoff/pending, and the whole sign-off of both configurations,
+`make test`, is what CI runs.
 
 ## 4 Use
 
@@ -95,14 +113,23 @@ Two commands are provided.
 | `make` | builds the calibration logic and the core's layout, and simulates the receiver at typical with lo8g, lo5g and lo10g side by side |
 | `make test` | the CI job: builds everything, runs the project's tests, runs `signoff run` on signoff/divqn.toml and signoff/core.toml side by side and prints signoff/pending |
 
-`make block BLOCK=divider CORNER=slow_cold` runs one block testbench of benches/blocks at one corner
-(also at the crossed corners slow_cold_hv, fast_hot_lv, tt_wcs and tt_bcs of tools/block_corner.py).
-`make offset10g` runs the running-offset bench at 30 fixed mismatch seeds at tt and prints its
-statistics, and `make probes` regenerates the V_CE probe include after a circuit changes.
+Longer records are make targets outside CI, and their results are kept in the design notes.
+
+| Target | What it does |
+|---|---|
+| `make model` | the model bench at tt (parameters from transistor decks, model against transistors, blocker sweep) |
+| `make model_mc` | model_mc at 30 mismatch samples at tt, with a table of the offsets before and after calibration |
+| `make offset10g` | the running-offset bench at 30 mismatch samples at tt, with its statistics |
+| `make sweep` | conversion gain and S11 against LO frequency, 5 to 10 GHz, whole receiver at tt on the extracted core |
+| `make datasheet` | the datasheet's results table from the last `signoff run`, then its curves |
+| `make logic`, `make flow` | the logic bench in Icarus; the logic through the stock OpenROAD flow |
+| `make block BLOCK=divider CORNER=slow_cold` | one block testbench of benches/blocks at one corner, also at the crossed corners of tools/block_corner.py |
+| `make probes` | regenerates the V_CE probe include after a circuit changes |
 
 The project needs ngspice 45 with the d_cosim model and Icarus Verilog (ivlng), the IHP SG13G2 kit
-under $PDK_ROOT, KLayout with its Python module ($PYTHON_EXE), Magic and Netgen, Python 3 with
-numpy and pytest, and `signoff`, the sign-off command of this workplace. Only SIGNOFF PASS, the
+under $PDK_ROOT, KLayout with its Python module ($PYTHON_EXE), Magic and Netgen, OpenROAD, OpenSTA
+and Yosys with the stock OpenROAD flow scripts at $FLOW_HOME, Python 3 with numpy, matplotlib and
+pytest, and `signoff`, the sign-off command of this workplace. Only SIGNOFF PASS, the
 last line of `signoff run`, is signed off. The whole `.ci/run` on a clean clone with an empty HOME
 took 604 s and, on the last revision, 729 s of wall time on 8 cores, with signoff/divqn.toml ending SIGNOFF OPEN (every open item
 is in signoff/pending) and signoff/core.toml ending SIGNOFF PASS.
