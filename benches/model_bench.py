@@ -6,9 +6,7 @@
 """Command bench: simulates the blocks at the corner signoff sets, builds the
 model from them and prints its figures beside the transistors' own."""
 
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -21,7 +19,6 @@ import ripple
 import spice_run
 import tone
 from model import compression, gain, noise, windows
-from spice_run import SimulationFailed
 
 FLO = 8e9
 OFFSET = 100e6
@@ -265,18 +262,13 @@ def figures(found, celsius, folder):
     return printed
 
 
+def compute(header, netlist, folder):
+    celsius = float(os.environ["SIGNOFF_TEMP"])
+    return figures(measure(header, netlist, folder), celsius, folder)
+
+
 def main(argv):
-    try:
-        header, netlist, folder = spice_run.setting()
-        celsius = float(os.environ["SIGNOFF_TEMP"])
-        found = measure(header, netlist, folder)
-        printed = figures(found, celsius, folder)
-    except (SimulationFailed, BadInput, tone.BadInput, ripple.BadInput, ValueError, KeyError) as error:
-        print(f"error: model_bench.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spice_run.report("model_bench.py", compute, (BadInput, tone.BadInput))
 
 
 if __name__ == "__main__":

@@ -23,7 +23,6 @@ import ripple
 import spice_run
 import tone
 from model import offset, quadrature, windows
-from spice_run import SimulationFailed
 
 FLO = 10e9
 CELLS_INCLUDE = re.compile(r"^\s*\.include\s+\.\./circuits/", re.IGNORECASE)
@@ -141,16 +140,12 @@ def sample(folder, header, netlist, celsius, vddl):
     return printed
 
 
+def compute(header, netlist, folder):
+    return sample(folder, header, netlist, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDDL"]))
+
+
 def main(argv):
-    try:
-        header, netlist, folder = spice_run.setting()
-        printed = sample(folder, header, netlist, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDDL"]))
-    except (SimulationFailed, BadInput, tone.BadInput, ripple.BadInput, ValueError, KeyError) as error:
-        print(f"error: model_mc.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spice_run.report("model_mc.py", compute, (BadInput, tone.BadInput))
 
 
 if __name__ == "__main__":

@@ -9,9 +9,10 @@ ngspice in the bench's folder and reads what the deck printed."""
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
-import numpy as np
+import tone
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "benches" / "model"
@@ -84,26 +85,23 @@ def need(figures, *names):
 
 
 def read_table(path, first, rows_at_least=10):
-    """wrdata with wr_singlescale and wr_vecnames: a header of names starting with first, then numbers."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationFailed(f"{path}: no such file")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
-    names = [name.lower() for name in lines[0].split()] if lines else []
-    if not names or names[0] != first:
-        raise SimulationFailed(f"{path}: the first column is not {first}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise SimulationFailed(f"{path}:{number}: not a row of numbers") from None
-        if len(row) != len(names):
-            raise SimulationFailed(f"{path}:{number}: {len(row)} columns, not {len(names)}")
-        rows.append(row)
-    if len(rows) < rows_at_least:
-        raise SimulationFailed(f"{path}: only {len(rows)} rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise SimulationFailed(f"{path}: a value is not finite")
-    return {name: data[:, column] for column, name in enumerate(names)}
+    """A wrdata table whose first column is first; a missing or garbled one fails the run."""
+    try:
+        return tone.read_columns(path, first, rows_at_least)
+    except tone.BadInput as error:
+        raise SimulationFailed(str(error)) from None
+
+
+def report(program, compute, errors=()):
+    """Prints the figures of compute(header, netlist, folder), one 'name = value' a line.
+
+    The exit code is 1, with the reason on stderr, when a simulation or a
+    reading of its results fails."""
+    try:
+        printed = compute(*setting())
+    except (SimulationFailed, ValueError, KeyError, *errors) as error:
+        print(f"error: {program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -36,15 +36,15 @@ class BadInput(Exception):
 # Waveforms
 # --------------------------------------------------------------------------
 
-def read_waves(path):
-    """wrdata with wr_singlescale and wr_vecnames: a header of names, then rows of numbers."""
+def read_columns(path, first, rows_at_least):
+    """wrdata with wr_singlescale and wr_vecnames: a header of names starting with first, then rows of numbers."""
     path = Path(path)
     if not path.is_file():
         raise BadInput(f"{path}: no such file")
     lines = path.read_text().split("\n")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise BadInput(f"{path}: the first line does not name the columns, starting with time")
+    if not names or names[0].lower() != first:
+        raise BadInput(f"{path}: the first line does not name the columns, starting with {first}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         if not line.strip():
@@ -56,14 +56,19 @@ def read_waves(path):
         if len(row) != len(names):
             raise BadInput(f"{path}:{number}: {len(row)} columns, not {len(names)}")
         rows.append(row)
-    if len(rows) < 100:
+    if len(rows) < rows_at_least:
         raise BadInput(f"{path}: only {len(rows)} rows")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise BadInput(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise BadInput(f"{path}: time runs backwards")
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
+
+
+def read_waves(path):
+    waves = read_columns(path, "time", 100)
+    if np.any(np.diff(waves["time"]) < 0):
+        raise BadInput(f"{path}: time runs backwards")
+    return waves
 
 
 def window(waves, start=SETTLE_S, length=WINDOW_S):

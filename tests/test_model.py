@@ -82,6 +82,15 @@ def test_overlap_of_linear_edges_matches_the_integral_of_eq_3_9():
     assert measured == pytest.approx(expected, rel=0.1)
 
 
+def test_swing_and_edge_of_a_known_pulse():
+    time = grid(2)
+    phase = (time * FLO) % 1
+    edge = 0.1
+    pulse = 0.4 * np.clip(np.minimum(phase / edge, (0.5 - phase) / edge), 0, 1)
+    assert windows.lo_swing([pulse] * 4) == pytest.approx(0.4)
+    assert windows.edge_time(time, [pulse] * 4) == pytest.approx(edge / FLO, rel=0.02)
+
+
 # --------------------------------------------------------------------------
 # Gain and impedance
 # --------------------------------------------------------------------------

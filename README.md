@@ -142,9 +142,11 @@ The source tree is laid out as below.
 |---|---|
 | circuits/ | one SPICE subcircuit per block, core.sp (retimer and mixer) and receiver.sp (the IP) |
 | layout/core.py | the core's layout script (klayout.db); it writes build/core/core.gds and doc/core_layout.png |
-| rtl/cal_sar.sv | offset search logic |
-| benches/ | sign-off decks, their shared stimulus (rf_bench.inc) and generated V_CE probes (vce_probes.inc), the post scripts tone.py, ripple.py, offset.py and core10g.py, and blocks/ (block testbenches) |
-| tools/ | the V_CE probe generator, the corner files of the block testbenches and the mismatch statistics of `make offset10g` |
+| rtl/cal_sar.sv | offset search logic with its RSTN synchroniser |
+| model/ | the receiver model: windows, gain and impedance, quadrature, compression, offset search, noise |
+| benches/ | sign-off decks, their shared stimulus (rf_bench.inc) and generated V_CE probes (vce_probes.inc), the post scripts tone.py, ripple.py, offset.py and core10g.py, the command benches model_bench.py, model_mc.py and logic.py (with logic_tb.sv), the model's decks (model/), the LO sweep (sweep/), the noise method's known case (noise_check/) and blocks/ (block testbenches) |
+| flow/ | the logic's stock OpenROAD flow: configuration, constraints, hooks and flow.py |
+| tools/ | the V_CE probe generator, the corner files of the block testbenches, the mismatch statistics, and the datasheet's table and curves |
 | signoff/ | configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code and the planted faults |
-| doc/ | design notes and the design review table |
+| tests/ | tests of the measurement code, the model, the logic bench and the flow's report readers, and the planted faults |
+| doc/ | datasheet, design notes and the design review table |
