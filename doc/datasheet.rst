@@ -112,12 +112,12 @@ bounds. A row is "met" when every value lies within its limit, and "partly measu
 or sample that the row names has no value. Stretch rows gate nothing.
 
 The source follows the netlist column that signoff writes. "layout" is shown as extracted layout,
-and means that every cell was simulated from its extracted layout. "schematic" is shown as
-schematic, and means that at least one cell was simulated from its schematic. In signoff/divqn.toml
-every bench that holds the core runs its extracted layout, with the other blocks as schematics, so
-these rows read schematic. "configured" is shown as own netlist and marks a bench that brings its
-own netlist (the baseband amplifier loop, the logic bench and the logic's flow). Rows of
-the model and model_mc benches are marked model, with the source of their transistor benches.
+and means that every cell was simulated from its extracted layout. "schematic" means that at least
+one cell was simulated from its schematic; where the bench also holds the drawn core, found from
+its cell list or from a core instance in its deck and includes, the source reads "extracted core,
+other cells schematic". "configured" is shown as own netlist and marks a bench that brings its own
+netlist (the baseband amplifier loop, the logic bench and the logic's flow). Rows of the model and
+model_mc benches are marked model, with the source of their transistor decks.
 
 .. include:: datasheet_rows.rst
 

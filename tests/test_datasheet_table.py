@@ -196,3 +196,17 @@ def test_output_names_its_generator_and_every_row(tmp_path):
         assert f"   * - {name}\n" in text
     html = docutils.core.publish_string(text, writer_name="html", settings_overrides={"halt_level": 2}).decode()
     assert html.count("<table") == 2
+
+
+def test_benches_that_hold_the_drawn_cell(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "top.inc").write_text("xdut a b c core\n")
+    (tmp_path / "benches" / "rf.sp").write_text("rf\n.include top.inc\n")
+    (tmp_path / "benches" / "loop.sp").write_text("loop\nxamp a b bba\n")
+    (tmp_path / "c.toml").write_text(
+        '[[cell]]\nname = "core"\nlayout = "x.gds"\n'
+        '[[bench]]\nname = "rf"\ndeck = "benches/rf.sp"\n'
+        '[[bench]]\nname = "loop"\ndeck = "benches/loop.sp"\n'
+        '[[bench]]\nname = "model"\ncommand = "true"\ncell = ["core", "bba"]\n')
+    found = datasheet_table.drawn_benches(tmp_path / "c.toml", tmp_path)
+    assert found == {"rf": ["core"], "loop": [], "model": ["core"]}

@@ -86,6 +86,38 @@ def read_config(path, root, seen=None):
     return corners, rows
 
 
+def drawn_benches(path, root):
+    """For each bench of a configuration, the drawn cells that its netlist holds.
+
+    signoff marks a row 'schematic' when any cell of its run is a schematic, so
+    a bench that holds the extracted core beside schematic blocks is told apart
+    here: a command bench by its cell list, a deck by an instance of the cell
+    in the deck or in a file that it includes."""
+    document = read_toml(path)
+    drawn = [cell["name"] for cell in document.get("cell", []) if cell.get("layout")]
+    found = {}
+    for bench in document.get("bench", []):
+        if "cell" in bench:
+            cells = bench["cell"] if isinstance(bench["cell"], list) else [bench["cell"]]
+            found[bench["name"]] = [name for name in drawn if name in cells]
+        elif "deck" in bench:
+            text = deck_text(Path(root) / bench["deck"], set())
+            found[bench["name"]] = [name for name in drawn
+                                    if re.search(rf"^\s*x\S*\s.*\s{name}\s*$", text, re.IGNORECASE | re.MULTILINE)]
+    return found
+
+
+def deck_text(path, seen):
+    """A deck with every file it includes, as far as they exist."""
+    if path.resolve() in seen or not path.is_file():
+        return ""
+    seen.add(path.resolve())
+    text = path.read_text()
+    for include in re.findall(r"^\s*\.include\s+(\S+)", text, re.IGNORECASE | re.MULTILINE):
+        text += "\n" + deck_text(path.parent / include.strip('"'), seen)
+    return text
+
+
 # --------------------------------------------------------------------------
 # Values
 # --------------------------------------------------------------------------
@@ -221,11 +253,14 @@ def complete(row, entries, corner_names):
     return True
 
 
-def source_text(row, entries):
+def source_text(row, entries, drawn=()):
     sources = []
     for entry in entries:
-        if SOURCES[entry["netlist"]] not in sources:
-            sources.append(SOURCES[entry["netlist"]])
+        text = SOURCES[entry["netlist"]]
+        if entry["netlist"] == "schematic" and drawn:
+            text = "extracted " + ", ".join(drawn) + ", other cells schematic"
+        if text not in sources:
+            sources.append(text)
     text = ", ".join(sources)
     if row["figure"].split(".")[0] in MODEL_BENCHES:
         text = f"model ({text})" if text else "model"
@@ -250,7 +285,7 @@ def status_text(row, entries, corner_names):
     return status
 
 
-def table_row(row, entries, corner_names):
+def table_row(row, entries, corner_names, drawn=()):
     values = [entry["value"] for entry in entries]
     return [
         row["name"],
@@ -260,7 +295,7 @@ def table_row(row, entries, corner_names):
         number_text(typical(entries)),
         number_text(max(values) if values else None),
         row.get("unit", ""),
-        source_text(row, entries),
+        source_text(row, entries, drawn),
         status_text(row, entries, corner_names),
     ]
 
@@ -276,7 +311,9 @@ def configuration_table(config, value_files, root):
             if name in values:
                 raise BadInput(f"{value_file}: row {name} has values in another file too")
             values[name] = entries
-    return [table_row(row, values.get(row["name"], []), corner_names) for row in rows]
+    holds = drawn_benches(config, root)
+    return [table_row(row, values.get(row["name"], []), corner_names, holds.get(row["figure"].split(".")[0], ()))
+            for row in rows]
 
 
 # --------------------------------------------------------------------------

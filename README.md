@@ -128,8 +128,8 @@ Longer records are make targets outside CI, and their results are kept in the de
 
 The project needs ngspice 45 with the d_cosim model and Icarus Verilog (ivlng), the IHP SG13G2 kit
 under $PDK_ROOT, KLayout with its Python module ($PYTHON_EXE), Magic and Netgen, OpenROAD, OpenSTA
-and Yosys with the stock OpenROAD flow scripts at $FLOW_HOME, Python 3 with numpy, matplotlib and
-pytest, and `signoff`, the sign-off command of this workplace. Only SIGNOFF PASS, the
+and Yosys with the stock OpenROAD flow scripts at $FLOW_HOME, Python 3 with numpy, matplotlib,
+docutils and pytest, and `signoff`, the sign-off command of this workplace. Only SIGNOFF PASS, the
 last line of `signoff run`, is signed off. The whole `.ci/run` on a clean clone with an empty HOME
 took 604 s and, on the last revision, 729 s of wall time on 8 cores, with signoff/divqn.toml ending SIGNOFF OPEN (every open item
 is in signoff/pending) and signoff/core.toml ending SIGNOFF PASS.
