@@ -630,13 +630,36 @@ extrinsic part of the measured 1 / g_m degenerates it like the source.
 The model's image rejection uses the steering windows and the baseband skews of offset10g. With
 these windows an error in any one crossing time moves only the I and Q gains to first order, and
 the retimer fires P0 and P180 (and P90 and P270) from edges of the same clock, half an LO period
-apart, so the window model gives no phase error. On the transistors the phase error is 0.7 to 2.3
-degrees at four seeds. lo10g run at four mismatch seeds with the bases saved (outside sign-off)
-gave 44.5, 35.9, 41.8 and 31.2 dB against 46.8, 53.4, 37.0 and 40.9 dB from the model's windows of
-the same runs. The model is therefore 2 to 17 dB optimistic there, since the phase error that
-mismatch adds after the windows is missing from it, and a window edge taken at each base's own
-mid-swing (the first estimate of section 3) was 2 to 11 dB pessimistic. The transistors met the
-30 dB of the specification's irr row at all four seeds.
+apart, so the window model gives no phase error. lo10g run at four mismatch seeds with the bases
+saved (outside sign-off) gave 44.5, 35.9, 41.8 and 31.2 dB, with phase errors of 0.7 to 2.3
+degrees, against 46.8, 53.4, 37.0 and 40.9 dB from the model's windows of the same runs. A window
+edge taken at each base's own mid-swing (the first estimate of section 3) was 2 to 11 dB lower
+than the transistors.
+
+The worst seed (4) was taken apart by resetting the mismatch draws of one block at a time with
+alter before the transient, which keeps every other draw in place (switching a draw off with
+mm_ok=0 shifts the draws of all later instances). Its findings are listed below.
+
+* The baseband outputs still drift between 5 and 15 ns, and the drift leaks into the 100 MHz
+  phasor. Run to 45 ns, the same seed settles at 1.54 degrees (33.5 dB) against 2.25 degrees in
+  the 5 to 15 ns window. Without mismatch the drift moves the phase by only 0.02 degrees, so the
+  irr row (no mismatch) is not affected.
+* Without mismatch the settled phase error is 0.27 degrees.
+* Of the remaining 1.27 degrees, the LO chain's mismatch carries about 0.5 and the retimer's about
+  0.6. The quad devices, the tail, R_FB, C_LO, R_BB, C_BB and the bbas move it by 0.2 degrees or
+  less.
+* The error is already in the quad collector currents at 100 MHz (1.84 degrees against 0.43
+  without mismatch); the baseband network and the bba add 0.1 to 0.25 degrees.
+* The I windows are 1.37% of a period wider than the Q windows, from the clock's duty error and
+  the retimer's gates.
+
+Unequal I and Q windows give the I and Q paths unequal admittances through the RF port, where the
+baseband voltages are mixed up to every LO harmonic and return, and the I and Q poles then differ.
+A first estimate of this path gives about 0.5 degrees for a 1.37% width difference, against the
+1.27 degrees seen, so the mechanism is not confirmed. The model keeps one baseband load for all four
+paths; carrying each path's admittance from its own window harmonics is the change that would
+include it. Until then the model is 2 to 17 dB optimistic at three of four seeds and irr_model
+judges the model as the specification defines it; the transistors met 30 dB at all four seeds.
 
 model_mc runs, for each mismatch sample, offset10g (running offsets, ripple at the comparator filter
 nodes, base voltages, baseband AC), the I and Q trim DACs with their bbas through all 256 codes, and
