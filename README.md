@@ -13,7 +13,9 @@ reaches the base through C_LO, so the baseband impedance is translated up to the
 made on chip from a clock at twice its frequency by a buffer, an ECL divide-by-2 and four ECL AND
 gates. Two resistive-feedback baseband amplifiers give the I and Q outputs, and at reset a
 successive-approximation search trims the offset of each output through a current DAC, from the
-decision of a preamplified clocked comparator.
+decision of a preamplified clocked comparator. The datasheet, doc/datasheet.rst, gives every row at
+every corner and the main curves, and the design notes (doc/design_notes.rst) keep the records
+behind it.
 
 ## 1 Block diagram
 
