@@ -58,14 +58,10 @@ def running(folder, header, netlist):
     return found
 
 
-def trim_codes(folder, header, netlist, level, vddl):
-    """The DAC's part of the I and Q outputs at every code, in volts at the bba output.
-
-    The bba's own offset in this deck is a different draw from offset10g's,
-    so the DAC's part is taken as the bba's transresistance times the DAC's
-    differential current, with the transresistance fitted over all codes."""
+def trim_codes(folder, header, netlist, level, vddl, codes, run):
+    """Output and DAC current of the I and Q paths at each of the codes, from one deck."""
     lines, previous = [], 0
-    for code in range(1 << offset.BITS):
+    for code in sorted(codes):
         for bit in range(offset.BITS):
             if (code ^ previous) >> bit & 1:
                 lines.append(f"alter vb{bit} dc={vddl if code >> bit & 1 else 0}")
@@ -73,16 +69,67 @@ def trim_codes(folder, header, netlist, level, vddl):
         lines += ["op", f"let out_i_c{code} = v(ip) - v(in)", f"let dac_i_c{code} = i(vsenip) - i(vsenin)",
                   f"let out_q_c{code} = v(qp) - v(qn)", f"let dac_q_c{code} = i(vsenqp) - i(vsenqn)",
                   f"print out_i_c{code} dac_i_c{code} out_q_c{code} dac_q_c{code}"]
-    deck = spice_run.render("trim_codes.sp", folder, "trim_codes.sp", header=header, netlist=netlist,
+    deck = spice_run.render("trim_codes.sp", folder, f"trim_codes_{run}.sp", header=header, netlist=netlist,
                             vbb=f"{level:.6g}", codes="\n".join(lines))
     printed = spice_run.run(deck)
-    codes = range(1 << offset.BITS)
-    found = {}
-    for path in ("i", "q"):
-        outputs = np.array(spice_run.need(printed, *[f"out_{path}_c{code}" for code in codes]))
-        currents = np.array(spice_run.need(printed, *[f"dac_{path}_c{code}" for code in codes]))
-        found[path] = dac_transfer(outputs, currents)
-    return found
+    return {path: {code: tuple(spice_run.need(printed, f"out_{path}_c{code}", f"dac_{path}_c{code}"))
+                   for code in codes} for path in ("i", "q")}
+
+
+def bit_codes():
+    """Mid-scale and each bit flipped against it."""
+    return [offset.MID] + [offset.MID ^ (1 << bit) for bit in range(offset.BITS)]
+
+
+def estimated_transfer(measured):
+    """The DAC's part of the output at every code: measured codes as they are, the others from bit steps.
+
+    The output pair bends the DAC's response, so bit steps about mid-scale
+    only guide the search; every code the search tries is measured."""
+    codes = sorted(measured)
+    outputs = np.array([measured[code][0] for code in codes])
+    currents = np.array([measured[code][1] for code in codes])
+    _, transresistance = dac_transfer(outputs, currents)
+    mid = measured[offset.MID][1]
+    steps = [measured[offset.MID ^ (1 << bit)][1] - mid for bit in range(offset.BITS)]
+    steps = [-step if (offset.MID >> bit) & 1 else step for bit, step in enumerate(steps)]
+    transfer = np.array([offset.dac_volts(code, mid, steps) for code in range(1 << offset.BITS)])
+    for code in codes:
+        transfer[code] = measured[code][1]
+    return transresistance * transfer, transresistance
+
+
+def tried_codes(running, comparator, ripple, transfer):
+    """Every code that the search tries, at both signs of the ripple, and the codes it ends on."""
+    tried = set()
+    for sign in (1, -1):
+        code, codes = offset.search(lambda code: running + transfer[code] + sign * ripple > comparator)
+        tried |= set(codes) | {code}
+    return tried
+
+
+def calibrated(measure, targets, rounds=4):
+    """Residual and code of each path, with every code that the searches try measured.
+
+    measure(codes, run) returns {path: {code: (output, current)}}; targets
+    maps each path to its running offset, comparator threshold and ripple."""
+    measured = measure(bit_codes(), 0)
+    for run in range(1, rounds + 1):
+        transfers = {path: estimated_transfer(measured[path]) for path in targets}
+        missing = set()
+        for path, (running, comparator, ripple) in targets.items():
+            missing |= tried_codes(running, comparator, ripple, transfers[path][0]) - set(measured[path])
+        if not missing:
+            results = {}
+            for path, (running, comparator, ripple) in targets.items():
+                transfer, transresistance = transfers[path]
+                residual, code = offset.calibrate(running, comparator, ripple, transfer)
+                results[path] = (residual, code, transfer, transresistance)
+            return results
+        more = measure(sorted(missing), run)
+        for path in targets:
+            measured[path].update(more[path])
+    raise BadInput(f"the searches still try unmeasured codes after {rounds} rounds")
 
 
 def dac_transfer(outputs, currents):
@@ -109,30 +156,30 @@ def balance_point(inputs, balance):
     before, after = balance[k], balance[k + 1]
     return float(inputs[k] - before / (after - before) * (inputs[k + 1] - inputs[k]))
 
+
 # --------------------------------------------------------------------------
 # Sample
 # --------------------------------------------------------------------------
 
 def sample(folder, header, netlist, celsius, vddl):
     found = running(folder, header, netlist)
-    dacs = trim_codes(folder, header, netlist, found["bb_v"], vddl)
-    printed = {}
     thresholds = comparator_offsets(folder, header, netlist, found["output_v"])
-    for path in ("i", "q"):
-        threshold = thresholds[path]
-        transfer, _ = dacs[path]
-        steps = np.diff(transfer)
-        printed[f"dac_lsb_{path}_mv"] = 1e3 * float(np.mean(steps))
-        printed[f"dac_dnl_{path}_lsb"] = float(np.max(np.abs(steps / np.mean(steps) - 1)))
-        printed[f"dac_range_{path}_mv"] = 1e3 * float(transfer[-1] - transfer[0])
-        run_volts = 1e-3 * found[f"offset_{path}_mv"]
-        ripple_volts = 1e-3 * found[f"ripple_{path}_mv"]
-        residual, code = offset.calibrate(run_volts, threshold, ripple_volts, transfer)
+    targets = {path: (1e-3 * found[f"offset_{path}_mv"], thresholds[path], 1e-3 * found[f"ripple_{path}_mv"])
+               for path in ("i", "q")}
+
+    def measure(codes, run):
+        return trim_codes(folder, header, netlist, found["bb_v"], vddl, codes, run)
+
+    printed = {}
+    for path, (residual, code, transfer, _) in calibrated(measure, targets).items():
+        steps = [transfer[offset.MID ^ (1 << bit)] - transfer[offset.MID] for bit in range(offset.BITS)]
+        printed[f"dac_lsb_{path}_mv"] = 1e3 * steps[0]
+        printed[f"dac_msb_{path}_mv"] = -1e3 * steps[-1]
         printed[f"running_{path}_mv"] = found[f"offset_{path}_mv"]
         printed[f"ripple_{path}_mv"] = found[f"ripple_{path}_mv"]
-        printed[f"comparator_{path}_mv"] = 1e3 * threshold
+        printed[f"comparator_{path}_mv"] = 1e3 * thresholds[path]
         printed[f"code_{path}"] = code
-        printed[f"untrimmed_{path}_mv"] = 1e3 * (run_volts + transfer[offset.MID])
+        printed[f"untrimmed_{path}_mv"] = 1e3 * (targets[path][0] + transfer[offset.MID])
         printed[f"offset_{path}_mv"] = 1e3 * residual
     vt = windows.thermal_voltage(celsius)
     first = windows.coefficients(found["grid"], windows.steering(found["bases"], vt), FLO)

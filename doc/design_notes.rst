@@ -474,7 +474,9 @@ The failures met in this first cut are listed below with their cause and fix.
     model printed an infinite loss. The bba is now a tanh limiter fitted to its 1 dB point.
 29. model_mc first built each DAC from single-bit steps about mid-scale. The output pair's
     nonlinearity made the major carry read 1.7 LSB wide in one seed, and the search settled
-    3.1 mV off. The trim run now steps the DAC through all 256 codes.
+    3.1 mV off. The trim runs now measure every code that the search tries; the bit steps only
+    guide it, and a search that still meets an unmeasured code after four rounds fails the run.
+    Stepping through all 256 codes gave the same codes and took 19 s a sample against 1 s.
 30. The I and Q comparator offsets came out equal when each ran alone in a deck under one instance
     name, since the draw follows the name. Both comparators, and both DACs, now run in one deck
     under their receiver names.
@@ -662,8 +664,9 @@ include it. Until then the model is 2 to 17 dB optimistic at three of four seeds
 judges the model as the specification defines it; the transistors met 30 dB at all four seeds.
 
 model_mc runs, for each mismatch sample, offset10g (running offsets, ripple at the comparator filter
-nodes, base voltages, baseband AC), the I and Q trim DACs with their bbas through all 256 codes, and
-a DC sweep of both comparators' preamplifiers, all under their receiver instance names so that each
+nodes, base voltages, baseband AC), the I and Q trim DACs with their bbas at mid-scale, at each bit
+flipped and then at every code that the searches try, and a DC sweep of both comparators'
+preamplifiers, all under their receiver instance names so that each
 takes its own draw. The model's SAR, the same sequence as rtl/cal_sar.sv, searches the sum of the
 running offset, the DAC's output at each code, the ripple at both signs and the comparator's
 threshold. The table below gives the record of `signoff sim signoff/divqn.toml model_mc --corner tt

@@ -321,6 +321,40 @@ def test_dac_transfer_known_answer():
     assert transfer[1] - transfer[0] == pytest.approx(-4e-4)
 
 
+def bent_dac(code):
+    """A DAC whose output pair bends: 1.5 mV a code, compressed away from mid-scale, 4 uA a volt."""
+    volts = 1.5e-3 * (code - 128)
+    volts = 0.25 * math.tanh(volts / 0.25)
+    return volts * 1.0, volts / 250e3 * 1e3
+
+
+def test_searches_try_only_measured_codes():
+    calls = []
+
+    def measure(codes, run):
+        calls.append(list(codes))
+        return {path: {code: bent_dac(code) for code in codes} for path in ("i", "q")}
+
+    targets = {"i": (0.0404, 0.0003, 1e-5), "q": (-0.1507, -0.0002, 1e-5)}
+    results = model_mc.calibrated(measure, targets)
+    full = np.array([bent_dac(code) for code in range(256)])
+    transresistance = np.polyfit(full[:, 1], full[:, 0], 1)[0]
+    for path, (running, comparator, ripple) in targets.items():
+        truth = transresistance * full[:, 1]
+        residual, code = offset.calibrate(running, comparator, ripple, truth)
+        assert results[path][1] == code
+        assert results[path][0] == pytest.approx(residual, abs=1e-6)
+    assert sum(len(codes) for codes in calls) < 60
+
+
+def test_searches_that_never_settle_fail():
+    def measure(codes, run):
+        return {path: {code: bent_dac(code) for code in codes} for path in ("i",)}
+
+    with pytest.raises(model_mc.BadInput):
+        model_mc.calibrated(measure, {"i": (0.04, 0.0, 0.0)}, rounds=0)
+
+
 def test_netlist_readers(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt core a b\nXmixer_xpath0_xq bip xmixer_base0 xmixer_emit vss npn13g2 nx=6\n"
