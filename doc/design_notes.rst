@@ -353,10 +353,13 @@ only runs made side by side were compared for a design choice.
      - 2 min on 2 cores
      - stock OpenROAD flow and one STA run a corner
 
-The whole `.ci/run` on a clean clone, both configurations side by side with their three planted
-faults, took 604 s of wall time on 8 cores, and 729 s on the last revision (the first cut's took
-1491 s). The receiver's spec
-check took 447 s of it and its faults 141 s, and the core's whole sign-off ran beside them.
+The whole `.ci/run` on a clean clone, both configurations side by side with their planted faults,
+took 604 s of wall time on 8 cores before the model, 729 s with the drawn core (the first cut's took
+1491 s), and 1598 s with the model, model_mc, the logic bench and the flow (revision 45ecd9b, both
+configurations SIGNOFF PASS). The receiver's rows took 812 s of it and its three faults 757 s. The
+comparator fault reruns model_mc at 30 samples on the two jobs that signoff gives each fault, about
+13 minutes. The core's whole sign-off (DRC, LVS, extraction, core_irr and its fault) ran beside
+them in 223 s.
 
 7. Design failures
 ==================
@@ -669,8 +672,8 @@ flipped and then at every code that the searches try, and a DC sweep of both com
 preamplifiers, all under their receiver instance names so that each
 takes its own draw. The model's SAR, the same sequence as rtl/cal_sar.sv, searches the sum of the
 running offset, the DAC's output at each code, the ripple at both signs and the comparator's
-threshold. The table below gives the record of `signoff sim signoff/divqn.toml model_mc --corner tt
---samples 30` on the extracted core, in mV at the bba outputs unless marked.
+threshold. The table below gives the model_mc record of the clean-clone CI run (`.ci/run`, 30
+samples at tt, extracted core), in mV at the bba outputs unless marked.
 
 .. list-table::
    :header-rows: 1
@@ -691,10 +694,10 @@ threshold. The table below gives the record of `signoff sim signoff/divqn.toml m
      - -0.06, -0.01
      - 0.32, 0.30
      - -0.68 to 0.70
-   * - DAC LSB; span; largest DNL
-     - 1.50; 383.5; 0.13 LSB
-     - 0.005; 1.2
-     - DNL up to 0.69 LSB
+   * - DAC LSB (bit 0 about mid-scale); MSB step
+     - 1.52; 194.2
+     - 0.005; 0.6
+     - 1.51 to 1.53; 192.8 to 195.7
    * - LO ripple at the filter nodes
      - 0.013
      - 0.0002

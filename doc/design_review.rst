@@ -94,8 +94,8 @@ The findings DR1 to DR11 are listed in the table below.
      - With one 10% instance per DAC bit the 30-sample 3 sigma residual has a median near 10 mV.
      - Costs a row
      - Weights from rppd degeneration of 0.4 V or more, or from unit cells.
-     - offset_i and offset_q with the DAC's 256 codes from transistor runs of each sample; largest
-       DNL 0.69 LSB over 30 samples
+     - offset_i and offset_q, with every code that the search tries measured on the sample's own
+       DAC and bba: -2.34 to 0.76 mV and -2.27 to 0.45 mV at 3 sigma over 30 samples
    * - DR11
      - Four follower sinks swinging about 70 fF by 0.6 V in 10 ps need about 28 mA, not 20 mA.
      - Minor

@@ -60,9 +60,9 @@ of each row, on the schematic and on the extracted core, from two runs of `signo
 same netlists. The schematic column is the last run before the layout took over
 (`signoff sim signoff/divqn.toml lo5g lo8g lo10g --corner tt,slow_cold,fast_hot --schematic`),
 whose core is the LVS schematic without the wire estimates. The extracted column is the same
-command without `--schematic`, and the clean-clone run of `.ci/run` (`make test`) gave the same
-figures. Power is a typical-corner row. The rows below the function rows come from that clean-clone
-run, except the schematic ripple, which ripple5g gave before the layout.
+command without `--schematic`, and the clean-clone run of `.ci/run` (`make test`) on revision
+45ecd9b gave the same figures. Power is a typical-corner row. The rows below the function rows come
+from that clean-clone run, except the schematic ripple, which ripple5g gave before the layout.
 
 | Row | Limit | Schematic, worst | Extracted core, worst | Where |
 |---|---|---|---|---|
@@ -79,7 +79,7 @@ run, except the schematic ripple, which ripple5g gave before the layout.
 | calibration | at most 6 mV | | 2.64 mV | cal, slow_cold, seed 1 of 3 |
 | cal_ripple (project row) | at most 1 mV | 0.37 mV | 0.36 mV | ripple5g, fast_hot |
 | bba_pm_dm, bba_pm_cm | at least 45 deg | | 81.1, 82.3 deg | bba_loop, fast_hot, holds no core |
-| nf (stretch) | at most 10 dB | 23.8 dB, an estimate | | noise, tt, mixer schematic |
+| nf (stretch) | at most 10 dB | 22.6 to 24.7 dB, an estimate | | noise, fast_hot worst (23.8 dB at tt), mixer schematic |
 
 The model's rows come from the model and model_mc benches, whose parameters and transistor
 reference are simulated on the extracted core at the same corner, and the logic's rows from its
@@ -132,9 +132,11 @@ The project needs ngspice 45 with the d_cosim model and Icarus Verilog (ivlng), 
 under $PDK_ROOT, KLayout with its Python module ($PYTHON_EXE), Magic and Netgen, OpenROAD, OpenSTA
 and Yosys with the stock OpenROAD flow scripts at $FLOW_HOME, Python 3 with numpy, matplotlib,
 docutils and pytest, and `signoff`, the sign-off command of this workplace. Only SIGNOFF PASS, the
-last line of `signoff run`, is signed off. The whole `.ci/run` on a clean clone with an empty HOME
-took 604 s and, on the last revision, 729 s of wall time on 8 cores, with signoff/divqn.toml ending SIGNOFF OPEN (every open item
-is in signoff/pending) and signoff/core.toml ending SIGNOFF PASS.
+last line of `signoff run`, is signed off. The whole `.ci/run` on a clean clone with an empty
+environment and HOME took 1598 s of wall time on 8 cores (revision 45ecd9b), and both
+signoff/divqn.toml and signoff/core.toml ended SIGNOFF PASS. Of that, the receiver's rows took
+812 s and its three planted faults 757 s, the longest being the comparator fault, which reruns
+model_mc at 30 samples on two jobs. The core's whole sign-off ran beside them.
 
 ## 5 Files
 
