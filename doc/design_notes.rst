@@ -840,3 +840,44 @@ about the source's own noise); the model puts less signal on the bba input than 
 needs a baseband whose input resistance is the match itself and a trim DAC without the lift
 resistors' noise, besides a smaller R_FB.
 
+
+12. LO sweep
+============
+
+`make sweep` runs the whole receiver at tt on the extracted core with the tone 100 MHz above an LO
+of 5 to 10 GHz, one run a frequency (benches/sweep, outside sign-off). Every point ran; none failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO
+     - Conversion gain
+     - S11
+     - CPU
+   * - 5 GHz
+     - 14.79 dB
+     - -10.48 dB
+     - 2.6 min
+   * - 6 GHz
+     - 14.49 dB
+     - -10.54 dB
+     - 2.7 min
+   * - 7 GHz
+     - 14.24 dB
+     - -10.41 dB
+     - 2.9 min
+   * - 8 GHz
+     - 13.99 dB
+     - -10.20 dB
+     - 3.2 min
+   * - 9 GHz
+     - 13.71 dB
+     - -10.02 dB
+     - 3.1 min
+   * - 10 GHz
+     - 13.45 dB
+     - -9.81 dB
+     - 3.2 min
+
+The 8 GHz point equals lo8g's tone case (13.99 dB, -10.20 dB), and the gain falls by 0.27 dB a GHz,
+mostly through the LO edges, which take a larger part of each shorter window.
