@@ -879,5 +879,5 @@ of 5 to 10 GHz, one run a frequency (benches/sweep, outside sign-off). Every poi
      - -9.81 dB
      - 3.2 min
 
-The 8 GHz point equals lo8g's tone case (13.99 dB, -10.20 dB), and the gain falls by 0.27 dB a GHz,
-mostly through the LO edges, which take a larger part of each shorter window.
+The 8 GHz point equals lo8g's tone case (13.99 dB, -10.20 dB). The gain falls by 0.27 dB a GHz;
+no run has yet split that slope into its causes.
