@@ -24,7 +24,6 @@ FLO = 8e9
 OFFSET = 100e6
 FRF = FLO + OFFSET
 SOURCE_OHMS = 50.0
-BLOCKER_OFFSET = 1e9
 BASES_S = (10e-9, 15e-9)
 DRIVES = (0.02, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2)
 BLOCKER_DBM = (-15, -10, -5, -2, 0, 2, 4, 6)
@@ -244,16 +243,13 @@ def figures(found, celsius, folder):
         "gain_diff_db": solved["gain_db"] - found["gain_db"],
         "gain_error_db": abs(solved["gain_db"] - found["gain_db"]),
     }
-    sweep = []
-    for dbm in BLOCKER_DBM:
-        loss, _ = blocker_loss(mixer, solved, found, dbm)
-        sweep.append((dbm, loss))
-    printed["blocker5_loss_db"] = blocker_loss(mixer, solved, found, -5)[0]
-    printed["blocker0_loss_db"], at_bba = blocker_loss(mixer, solved, found, 0)
+    sweep = {dbm: blocker_loss(mixer, solved, found, dbm) for dbm in BLOCKER_DBM}
+    printed["blocker5_loss_db"] = sweep[-5][0]
+    printed["blocker0_loss_db"], at_bba = sweep[0]
     printed["blocker0_bba_mv"] = 1e3 * at_bba
     with open(Path(folder) / "blocker_sweep.csv", "w") as table:
         table.write("blocker_dbm,loss_db\n")
-        for dbm, loss in sweep:
+        for dbm, (loss, _) in sweep.items():
             table.write(f"{dbm},{loss:.4f}\n")
     terms = noise_terms(mixer, solved, found)
     for name, value in terms.items():
