@@ -489,6 +489,14 @@ The failures met in this first cut are listed below with their cause and fix.
 32. The quad's cubic first used the terminal g_m, whose extrinsic resistance made a_3 / a_1 twenty
     times too large, and the model lost 1.7 dB under a -5 dBm blocker against the transistors'
     0.4 dB. The cubic now takes the junction's g_m with the extrinsic resistance in R_degen.
+33. The model bench's first cell list left out the trim DAC, which its bba noise deck places on the
+    summing nodes. Runs while designing used a copy of the configuration that listed every cell,
+    so only the clean-clone CI run showed it ('unknown subckt', model_gain not measured). The
+    list now holds the DAC, and trial runs of command benches use signoff/divqn.toml itself.
+34. .ci/run first failed before the sign-off on a clean machine: the system Python refused pip
+    (externally managed), and bash in an empty environment keeps PATH without exporting it, so
+    Python's subprocesses found neither ngspice nor iverilog. CI now exports PATH and installs the
+    distribution's Python packages where pip may not write.
 
 8. Block figures
 ================
