@@ -356,10 +356,11 @@ only runs made side by side were compared for a design choice.
 The whole `.ci/run` on a clean clone, both configurations side by side with their planted faults,
 took 604 s of wall time on 8 cores before the model, 729 s with the drawn core (the first cut's took
 1491 s), and 1598 s with the model, model_mc, the logic bench and the flow (revision 45ecd9b, both
-configurations SIGNOFF PASS). The receiver's rows took 812 s of it and its three faults 757 s. The
+configurations SIGNOFF PASS). The last run, on revision 21698b6, took 1713 s with the same figures,
+its receiver rows 844 s and its three faults 841 s. The
 comparator fault reruns model_mc at 30 samples on the two jobs that signoff gives each fault, about
 13 minutes. The core's whole sign-off (DRC, LVS, extraction, core_irr and its fault) ran beside
-them in 223 s.
+them in 223 to 277 s.
 
 7. Design failures
 ==================

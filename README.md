@@ -61,7 +61,7 @@ same netlists. The schematic column is the last run before the layout took over
 (`signoff sim signoff/divqn.toml lo5g lo8g lo10g --corner tt,slow_cold,fast_hot --schematic`),
 whose core is the LVS schematic without the wire estimates. The extracted column is the same
 command without `--schematic`, and the clean-clone run of `.ci/run` (`make test`) on revision
-45ecd9b gave the same figures. Power is a typical-corner row. The rows below the function rows come
+21698b6 gave the same figures. Power is a typical-corner row. The rows below the function rows come
 from that clean-clone run, except the schematic ripple, which ripple5g gave before the layout.
 
 | Row | Limit | Schematic, worst | Extracted core, worst | Where |
@@ -133,9 +133,9 @@ under $PDK_ROOT, KLayout with its Python module ($PYTHON_EXE), Magic and Netgen,
 and Yosys with the stock OpenROAD flow scripts at $FLOW_HOME, Python 3 with numpy, matplotlib,
 docutils and pytest, and `signoff`, the sign-off command of this workplace. Only SIGNOFF PASS, the
 last line of `signoff run`, is signed off. The whole `.ci/run` on a clean clone with an empty
-environment and HOME took 1598 s of wall time on 8 cores (revision 45ecd9b), and both
-signoff/divqn.toml and signoff/core.toml ended SIGNOFF PASS. Of that, the receiver's rows took
-812 s and its three planted faults 757 s, the longest being the comparator fault, which reruns
+environment and HOME took 1713 s of wall time on 8 cores (revision 21698b6; 1598 s on 45ecd9b
+with the same figures), and both signoff/divqn.toml and signoff/core.toml ended SIGNOFF PASS. Of
+that, the receiver's rows took 844 s and its three planted faults 841 s, the longest being the comparator fault, which reruns
 model_mc at 30 samples on two jobs. The core's whole sign-off ran beside them.
 
 ## 5 Files
