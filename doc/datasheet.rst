@@ -62,8 +62,8 @@ VSS             supply             Ground
 ==============  =========  ======  ===========================================================
 
 LOHOLD drives MOS gates only and draws no DC current. When high, it unbalances the lo_buffer input
-by 0.33 to 0.45 V over the corners (design notes, section 1), so the divider keeps one state and the
-retimer is static.
+by 0.33 to 0.45 V over the corners (held operating point of the lo_buffer block testbench, design
+notes, section 1), so the divider keeps one state and the retimer is static.
 
 4. Operating conditions
 =======================

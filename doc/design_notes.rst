@@ -48,8 +48,8 @@ Current sinks take a base bias of V_BE + a (VCC - V_BE) from a degenerated diode
 sinks. The LOHOLD input switches an sg13_lv nmos at the foot of a stack whose two HBT cascodes take
 their bases from a string resting on a diode, at 0.44 and 0.68 of VCC - V_BE above it, because no
 single device may stand the 3 V between the lo_buffer input and ground. The hold step at the inputs
-is then 0.39 V at tt, 0.33 V at slow_cold and 0.45 V at fast_hot. A 50 kohm bleed holds the nmos
-drain near 1.2 V when it is off.
+is then 0.39 V at tt, 0.33 V at slow_cold and 0.45 V at fast_hot (held operating point of the
+lo_buffer block testbench). A 50 kohm bleed holds the nmos drain near 1.2 V when it is off.
 
 With the clock held, CK is high and the divider's slave latch holds. LOHOLD also closes a preset
 path on S, a copy of the slave's own stack (a device on the slave top, one on CK, a sink on the
@@ -323,8 +323,8 @@ only runs made side by side were compared for a design choice.
      - 29.2 min in all
      - lo5g, lo8g and lo10g at three corners, extracted core, four at a time
    * - cal
-     - 0.7 to 0.9 min a seed
-     - 420 ns, LOHOLD high, three seeds
+     - 1.1 to 1.4 min a seed
+     - 520 ns, LOHOLD high, three seeds
    * - ripple5g
      - 2.1 min
      - 7 ns at 1 ps, at fast_hot

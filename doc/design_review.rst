@@ -40,7 +40,7 @@ The findings DR1 to DR11 are listed in the table below.
        transparent and the divider rings, so a static-LO run needs picosecond steps for 0.4 us.
      - Blocks the specification
      - LOHOLD unbalances the lo_buffer input by at least 0.3 V after the coupling capacitors
-       (0.33 to 0.50 V over the corners).
+       (0.33 to 0.45 V over the corners, held operating point of the lo_buffer block testbench).
      - cal bench, which prints lo_toggles (0 in every corner and seed) and takes 1.1 to 1.4 min of
        CPU a seed
    * - DR3
@@ -62,7 +62,7 @@ The findings DR1 to DR11 are listed in the table below.
        coupling capacitor. With 2 pF coupling and 300 fF at the port S11 is -6.2 dB.
      - Costs a row
      - Port shunt 150 fF with tail and wiring, coupling 5 pF or more, baseband pole 400 MHz or above.
-     - s11 row at every corner (schematic now, extracted core later)
+     - s11 row at every corner on the extracted core, -10.07 dB at worst (lo8g, slow_cold)
    * - DR6
      - The port shows 13 to 21 ohm at 9 GHz, so each baseband node carries 70 to 100 mV at 1 GHz under
        the -5 dBm blocker and an undegenerated bba compresses.
@@ -125,8 +125,9 @@ shows it, where the part exists.
      - A 40 MHz RC low-pass ahead of each comparator preamplifier, with the strobe 30 ns after each
        trial code. The model is to add the sampled ripple from a 5 GHz LO-running bench to its
        decisions.
-     - cal_ripple row of the project (ripple5g, 0.08 to 0.37 mV over the corners once read as
-       LO-harmonic content, see DR16); model part pending
+     - cal_ripple row of the project (ripple5g, read as LO-harmonic content, see DR16), 0.08 to
+       0.37 mV over the corners on the schematic core and 0.08 to 0.36 mV on the extracted core.
+       The model's part is covered by model_mc (DR17).
    * - DR13
      - The LO-running offset bench of the plan holds only mixer and bba, so the window-width error
        from retimer mismatch (about 0.5 ps at 1 sigma, 170 mV at 3 sigma at the output) is missed
@@ -135,8 +136,8 @@ shows it, where the part exists.
      - The LO-running offset bench must hold lo_buffer, divider and retimer with mismatch. The DAC
        range is set from its result, and the model's SAR clips at that range.
      - offset10g holds lo_buffer, divider, the extracted core, the bbas and the comparators with
-       mismatch; 30 seeds at tt give 97 mV at 3 sigma against the DAC's +-192 mV, and model_mc's
-       search stays inside the codes 79 to 167
+       mismatch; 30 seeds at tt give 97 mV at 3 sigma against the DAC's span of about +-200 mV,
+       and model_mc's search stays inside the codes 79 to 167
    * - DR14
      - The trim holds only at the LO frequency used at reset. The window-width offset scales with
        the LO frequency, so codes found at 5 GHz leave about 29 mV at 10 GHz.
@@ -169,15 +170,16 @@ below.
      - LOHOLD also switches a preset path in the divider that sinks about one tail current from S,
        so the held slave latch has one state. The lo_buffer's hold bias rests on a diode, and every
        held lo_buffer device keeps a forward bias and at least 15 uA, save the pair's OFF device.
-     - calibration at every corner and seed, 0.5 to 2.6 mV with no LO edge counted from t = 0
-       (schematic runs); the SAR fault's catch
+     - calibration at every corner and seed, 0.48 to 2.64 mV with no LO edge counted from t = 0
+       (clean-clone run, extracted core); the SAR fault's catch
    * - DR16
      - ripple5g read the comparator filter's settling (time constant 4 ns) as ripple: 2.47 mV in
        the 5 to 7 ns window at fast_hot against 0.39 mV once settled.
      - Costs a row
      - The ripple is the LO-harmonic content over whole periods, fitted together with a cubic
        trend (benches/ripple.py, with tests of a known ripple on a known slope).
-     - cal_ripple (ripple5g); 0.37 mV at fast_hot, schematic
+     - cal_ripple (ripple5g); 0.37 mV at fast_hot on the schematic core, 0.36 mV on the extracted
+       core
    * - DR17
      - The model was to add the ripple at the comparator to each decision, but no LO-running bench
        held a comparator.
@@ -223,3 +225,140 @@ below.
        later work.
      - nf (stretch), 23.8 dB at tt on the mixer's schematic; the model's noise factor, 24.9 dB
        at tt, printed term by term; the method checked on a known case (design notes, section 11)
+
+5. Findings on the built receiver
+=================================
+
+The drawn core was traced net by net through its GDS and extracted netlist, the model was checked
+against the worked examples of the dissertation, and lo10g was run with mismatch on the extracted
+core. The plan for the redrawn core, image rejection with mismatch, the low-noise receiver and the
+drawn blocks was then read against the specification. The findings DR23 to DR32 are listed in the
+table below. DR23 to DR25 are covered by the redrawn core, whose runs have not been made, and DR26
+to DR32 by later steps of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR23
+     - The 12 mA tail current enters the emitter star through two Via1 cuts, a 0.44 um Metal1 bar
+       and two 0.4 um Metal2 lines, about 6 mA on each side. That is 7 to 15 times the kit's DC
+       current density limits (1 mA/um on Metal1, 2 mA/um on Metal2, 0.4 mA a Via1 cut). No run
+       sees it, because the extraction gives capacitance only.
+     - Reliability of the drawn core
+     - Every wire and via array of the redrawn core carries its DC current within the kit's limits
+       at 85 C. layout/core.py prints the width or cut count of each high-current net beside its
+       current and stops with an error on a net over its limit.
+     - Current density table of layout/core.py, kept in the design notes for the redrawn core.
+       Smallest margin to the limit: run pending.
+
+       .. FIGURE-PENDING
+   * - DR24
+     - Single Via2, Via3 and Via4 cuts join the RF coupling capacitor to the star. With the 84 um
+       Metal5 feed they add about 27 ohm in series with the 50 ohm port. Single cuts in each P
+       stack and base put about 65 ohm in series with C_LO. The extraction takes no resistance, so
+       s11, the gain and the noise read better than the silicon will.
+     - Can cost s11, the gain rows and nf on silicon
+     - Via arrays on the RF feed, the C_LO plates, the P stacks and the bases, so that no path adds
+       more than 1 ohm. layout/core.py computes the series resistance of each path from its cut
+       counts and wire lengths and prints it.
+     - Series resistance table of layout/core.py, kept in the design notes for the redrawn core.
+       Largest path resistance: run pending.
+
+       .. FIGURE-PENDING
+   * - DR25
+     - In offset10g at 30 seeds the window widths spread with sigmas of 1.60 to 1.90 ps on the
+       extracted core, against 0.45 to 1.08 ps for widths and rises on its schematic core. CK and
+       CKB load 81 fF each, 43 fF of it between them at a 0.4 um gap. The clock tracks run beside
+       the data tracks and pick up unequal charge (2.3 fF net from M and MB, 1.2 fF from S and SB).
+       Each gate's clk leg is 64 um long and its clkb leg 75 um, the clock bars cross the tail
+       (0.95 fF net onto its emitter), and the four quad devices are drawn in four orientations.
+     - Costs image rejection with mismatch
+     - CK and CKB are spaced apart or shielded, no clock track runs beside a data track, the clk
+       and clkb legs are equal, nothing crosses the tail, and the quad devices share one
+       orientation with mirrored wiring inside a symmetric ptap ring.
+     - Clock and matching table of layout/core.py and the design notes, and offset10g at 30 seeds
+       on the redrawn core and on its schematic, with the edge sigmas in the design notes. Edge
+       sigmas on the redrawn core: run pending.
+
+       .. FIGURE-PENDING
+
+       Edge sigmas on its schematic: run pending.
+
+       .. FIGURE-PENDING
+   * - DR26
+     - The model's windows tile the period, so an error in one crossing moves only the I and Q
+       gains to first order and the model has no phase error. lo10g with mismatch shows 0.7 to
+       2.3 degrees, carried by the LO chain's and the retimer's mismatch into the quad collector
+       currents. At 30 fixed seeds, run for 35 ns and read from 25 ns, lo10g gave 25.6 to 54.4 dB
+       (median 38.8 dB). Seed 12 settles at 4.4 degrees and 0.62 dB of gain imbalance (25.6 dB),
+       and seven seeds are under 35 dB. The model's baseband skews come from a second set of paths
+       whose mismatch draws are not those of the sample. irr_model (26.9 dB) therefore does not
+       bound the receiver's image rejection, which falls under 30 dB at one seed of 30.
+     - Costs a row
+     - The model carries the admittance of each path from its own window harmonics and takes the
+       skews from the receiver's own instances. A make target runs lo10g with mismatch at 30 seeds
+       long enough to settle. For any seed under 30 dB the mismatch source is named and the
+       matching improved.
+     - Not yet run. The model against lo10g with mismatch, seed by seed at 30 seeds, in the design
+       notes, and irr_model.
+   * - DR27
+     - A baseband input pair without degeneration, biased at the baseband node's DC
+       (VCC - 0.95 V) with a gain-4 load, drops only 80 to 124 mV on its loads. Its V_CE is then
+       1.80 V at slow_cold with 3.0 V and 1.60 V at fast_hot with 3.6 V.
+     - Blocks the specification
+     - The pair is cascoded, with a cascode base that tracks VCC.
+     - Not yet run. vce_max at every corner and the V_CE table of the design notes.
+   * - DR28
+     - A shunt-feedback input with R_in = R_F / (1 + A) near 1 kohm sits beside the baseband
+       node's 30 to 320 ohm, so the loop gain stays under R_s / R_in (0.03 to 0.3). The amplifier
+       then runs open loop, its gain follows g_m R_L over temperature (-1.5 to +2.2 dB), and its
+       pair takes the 140 to 200 mV differential residue of the -5 dBm blocker directly, 10 to
+       18 dB of compression. bba_pm_dm would then measure nothing.
+     - Blocks the specification
+     - The input keeps a 1 dB compression point of at least 200 mV differential at 1 GHz, either
+       as a virtual ground whose R_in is well under the node's resistance or as a degenerated
+       pair. Its noise is charged to the budget.
+     - Not yet run. blocker_loss at every corner, the 1 dB point of the bba block testbench,
+       bba_pm_dm and bba_pm_cm.
+   * - DR29
+     - With R_FB cut to 150 ohm and R_BB left as it is, the terms of F are 6.7 for R_BB, 1.4 to
+       1.8 for the quad, 1.9 for the bba and 0.6 for the tail, so F is 14.8 to 17.3 (11.7 to
+       12.4 dB) on the frozen estimate. The source, R_BB and R_FB alone give 10.4 to 11.1 dB. The
+       R_BB term comes from the OFF path's node and is set by its 3 mA across a 0.95 V drop.
+     - Costs the stretch row nf
+     - The budget is set term by term on the frozen estimate, with the R_BB term at most 3 through
+       a quieter DC feed and R_FB at most 100 ohm. A row that this analysis and three recorded
+       attempts show out of reach stays printed with its best figure.
+     - Not yet run. nf at every corner with its terms printed beside the model's.
+   * - DR30
+     - A trim DAC filtered below 10 MHz has a time constant of at least 16 ns, so it reaches 72%
+       of a step in the search's 20 ns settle cycle. The 64 LSB trial is 27 mV short at the
+       strobe, and settling to half an LSB takes about 80 ns. model_mc uses static DAC levels and
+       cannot show it.
+     - Blocks the specification
+     - The settle count is set in rtl/cal_sar.sv and its logic bench, with the CPU time of the cal
+       transient budgeted, or the trim is injected after the gain, where it needs no noise filter.
+     - Not yet run. calibration at every corner and seed, logic_bench and cal_time.
+   * - DR31
+     - The present 218.6 mW, with 10 to 14 mA more for the baseband and a 16 mA tail, comes to 265
+       to 278 mW at tt against the 260 mW limit. Under the 0 dBm blocker at fast_hot a 16 mA tail
+       also drives the Nx=6 quad devices past their ikf of 13.5 mA.
+     - Blocks the specification
+     - The design aims at 255 mW or less at tt, taking current from the retimer drivers where
+       their load allows. blocker_0dbm is judged in the default mode together with the power row.
+       A tail above ikf takes larger quad devices, whose OFF junctions count against the port's
+       150 fF.
+     - Not yet run. power, blocker_0dbm and s11.
+   * - DR32
+     - A 1.33 pF C_LO seen through R_FB adds 0.8 to 1.3 pF to each baseband node at 100 MHz,
+       against 0.2 pF now. The baseband pole moves from 237 MHz to 170 to 195 MHz, which costs 0.3
+       to 0.6 dB at the tone.
+     - Costs gain margin
+     - C_LO is counted as part of C_BB when the baseband pole is set.
+     - Not yet run. gain_5g and gain_10g at every corner.

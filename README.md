@@ -41,7 +41,7 @@ The ports of circuits/receiver.sp are listed below.
 |---|---|---|---|
 | RF | in | VCC | antenna port, 50 ohm, AC-coupled through 5.2 pF |
 | CLKP, CLKN | in | VCC | clock at 2 fLO (10 to 20 GHz), 100 ohm differential, AC-coupled |
-| LOHOLD | in | VDDL | high holds the LO static: it unbalances the lo_buffer input by 0.33 to 0.45 V and presets the divider (S low); MOS gates, no DC current |
+| LOHOLD | in | VDDL | high holds the LO static: it unbalances the lo_buffer input by 0.33 to 0.45 V (held operating point of the lo_buffer block testbench) and presets the divider (S low); MOS gates, no DC current |
 | IP, IN, QP, QN | out | VCC | baseband outputs, each to drive 0.5 pF |
 | CALCLK | in | VDDL | 50 MHz calibration clock |
 | RSTN | in | VDDL | reset, active low; the offset search starts when it rises |
@@ -83,8 +83,8 @@ from that clean-clone run, except the schematic ripple, which ripple5g gave befo
 
 The model's rows come from the model and model_mc benches, whose parameters and transistor
 reference are simulated on the extracted core at the same corner, and the logic's rows from its
-own benches (`signoff sim` of model at the three corners, of model_mc at 30 samples at tt, and of
-logic and flow).
+own benches (model at the three corners, model_mc at 30 samples at tt, logic and flow), all from
+the same clean-clone run.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -98,13 +98,13 @@ logic and flow).
 | flow_routed | no violation | 0 | flow |
 | slack_slow, slack_fast | at least 0 ns | 0.372 ns, 0.128 ns (hold) | flow |
 
-The extracted core costs 0.4 to 0.8 dB of conversion gain against its LVS schematic (0.12 dB
-against the schematic with its wire estimates, core10g), mostly through the clock and baseband
-wiring (doc/design_notes.rst, section 4). The calibration ends 0.35 us after the release of RSTN,
-with no LO edge while held. The model meets the transistors' gain within 0.7 dB, and the four
-planted faults each fail their row. The datasheet, doc/datasheet.rst, gives every row at every
-corner; the open items are in signoff/pending, and the whole sign-off of both configurations,
-`make test`, is what CI runs.
+The worst conversion gain of the extracted core lies 0.40 dB (gain_5g) and 0.94 dB (gain_10g) under
+that of its LVS schematic (0.12 dB against the schematic with its wire estimates, core10g), mostly
+through the clock and baseband wiring (doc/design_notes.rst, section 4). The calibration ends 0.35
+us after the release of RSTN, with no LO edge while held. The model meets the transistors' gain
+within 0.7 dB, and the four planted faults each fail their row. The datasheet, doc/datasheet.rst,
+gives every row at every corner; the open items are in signoff/pending, and the whole sign-off of
+both configurations, `make test`, is what CI runs.
 
 ## 4 Use
 
