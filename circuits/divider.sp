@@ -13,20 +13,20 @@
 * upper pairs stay out of saturation at their 0.55 V output swing.
 xr_master_top     vcc           master_top    vss  rppd    w=8u l=1.1u    ; 44 ohm carries the whole 4.3 mA tail
 xr_master_p       master_top    m             vss  rppd    w=4u l=1.0u    ; 82 ohm, 4.3 mA gives 0.35 V swing
-xr_master_n       master_top    mb            vss  rppd    w=4u l=1.0u    ; 82 ohm, 4.3 mA gives 0.35 V swing
+xr_master_n       master_top    mb            vss  rppd    w=4u l=1.0u
 
 xq_master_data_p  mb            sb            master_data  vss npn13G2 Nx=2  ; full 4.3 mA tail, near peak fT
-xq_master_data_n  m             s             master_data  vss npn13G2 Nx=2  ; full 4.3 mA tail, near peak fT
+xq_master_data_n  m             s             master_data  vss npn13G2 Nx=2
 xq_master_hold_p  mb            m             master_hold  vss npn13G2 Nx=2  ; same size as data pair, equal delay
-xq_master_hold_n  m             mb            master_hold  vss npn13G2 Nx=2  ; same size as data pair, equal delay
+xq_master_hold_n  m             mb            master_hold  vss npn13G2 Nx=2
 
 xq_master_dummy_p m             master_top    master_dummy_p vss npn13G2 Nx=2  ; same load and keep-alive current on M as the preset device on S
 xq_master_dummy_n mb            master_top    master_dummy_n vss npn13G2 Nx=2  ; same load and keep-alive current on MB as the dummy on SB
 xr_master_dummy_p master_dummy_p vss          vss  rppd    w=0.5u l=227u  ; 117 kohm, 20 uA
-xr_master_dummy_n master_dummy_n vss          vss  rppd    w=0.5u l=227u  ; 117 kohm, 20 uA
+xr_master_dummy_n master_dummy_n vss          vss  rppd    w=0.5u l=227u
 
 xq_master_clock_p master_data   ck            master_tail  vss npn13G2 Nx=2  ; full 4.3 mA tail, near peak fT
-xq_master_clock_n master_hold   ckb           master_tail  vss npn13G2 Nx=2  ; full 4.3 mA tail, near peak fT
+xq_master_clock_n master_hold   ckb           master_tail  vss npn13G2 Nx=2
 
 xq_master_sink    master_tail   bias          master_sink  vss npn13G2 Nx=2  ; 4.3 mA at tt, 2.2 mA per emitter
 xr_master_sink    master_sink   vss           vss  rppd    w=4u l=1.75u   ; 131 ohm, 0.57 V at tt
@@ -37,15 +37,15 @@ xr_master_sink    master_sink   vss           vss  rppd    w=4u l=1.75u   ; 131 
 
 xr_slave_top      vcc           slave_top     vss  rppd    w=8u l=1.1u    ; 44 ohm, the same 0.2 V drop
 xr_slave_p        slave_top     s             vss  rppd    w=4u l=1.0u    ; 82 ohm, 4.3 mA gives 0.35 V swing
-xr_slave_n        slave_top     sb            vss  rppd    w=4u l=1.0u    ; 82 ohm, 4.3 mA gives 0.35 V swing
+xr_slave_n        slave_top     sb            vss  rppd    w=4u l=1.0u
 
 xq_slave_data_p   sb            m             slave_data   vss npn13G2 Nx=2  ; full 4.3 mA tail, near peak fT
-xq_slave_data_n   s             mb            slave_data   vss npn13G2 Nx=2  ; full 4.3 mA tail, near peak fT
+xq_slave_data_n   s             mb            slave_data   vss npn13G2 Nx=2
 xq_slave_hold_p   sb            s             slave_hold   vss npn13G2 Nx=2  ; same size as data pair, equal delay
-xq_slave_hold_n   s             sb            slave_hold   vss npn13G2 Nx=2  ; same size as data pair, equal delay
+xq_slave_hold_n   s             sb            slave_hold   vss npn13G2 Nx=2
 
 xq_slave_clock_p  slave_data    ckb           slave_tail   vss npn13G2 Nx=2  ; full 4.3 mA tail, near peak fT
-xq_slave_clock_n  slave_hold    ck            slave_tail   vss npn13G2 Nx=2  ; full 4.3 mA tail, near peak fT
+xq_slave_clock_n  slave_hold    ck            slave_tail   vss npn13G2 Nx=2
 
 xq_slave_sink     slave_tail    bias          slave_sink   vss npn13G2 Nx=2  ; 4.3 mA at tt, 2.2 mA per emitter
 xr_slave_sink     slave_sink    vss           vss  rppd    w=4u l=1.75u   ; 131 ohm, 0.57 V at tt
@@ -78,7 +78,7 @@ xr_preset_keep    preset_foot   vss           vss  rppd    w=0.5u l=58u   ; 30 k
 * matching path on SB, always at the keep-alive current
 xq_dummy          sb            slave_top     dummy_top    vss npn13G2 Nx=2  ; same load on SB as the preset device on S
 xq_dummy_clock    dummy_top     ckb           dummy_tail   vss npn13G2 Nx=2  ; same load on CKB as the preset path on CK
-xq_dummy_sink     dummy_tail    bias          dummy_sink   vss npn13G2 Nx=2  ; copy of the slave sink
+xq_dummy_sink     dummy_tail    bias          dummy_sink   vss npn13G2 Nx=2
 xr_dummy_sink     dummy_sink    dummy_foot    vss  rppd    w=4u l=0.35u   ; 40 ohm, as the preset sink
 xr_dummy_keep     dummy_foot    vss           vss  rppd    w=0.5u l=58u   ; 30 kohm, the same 20 uA into SB
 

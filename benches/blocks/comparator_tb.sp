@@ -53,9 +53,9 @@ set num_threads=1
 save v(clk) v(out) v(vcc) v(vddl) v(inp) v(inn) i(vdut_vcc) i(vdut_vddl)
 + v(xdut.tail_first) v(xdut.pair_p) v(xdut.pair_n) v(xdut.first_p) v(xdut.first_n)
 + v(xdut.tail_second) v(xdut.second_p) v(xdut.second_n)
-+ v(xdut.latch_p) v(xdut.latch_n) v(xdut.clockb) v(xdut.sense_tail)
++ v(xdut.latch_p) v(xdut.latch_n) v(xdut.clock_bar) v(xdut.sense_tail)
 + v(xdut.sense_p) v(xdut.sense_n) v(xdut.decide_p) v(xdut.decide_n)
-+ v(xdut.set) v(xdut.clear) v(xdut.hold) v(xdut.holdb) v(xdut.hold_mid) v(xdut.holdb_mid)
++ v(xdut.set) v(xdut.clear) v(xdut.hold) v(xdut.hold_bar) v(xdut.hold_middle) v(xdut.hold_bar_middle)
 
 * --------------------------------------------------------------------------
 * Decisions over the input common mode, VCC - 0.7 V to VCC - 1.4 V
@@ -137,7 +137,7 @@ foreach drop 0.7 1.4 1.0
 * the set bounds the voltage across any terminal pair.
   let top = v(vddl)
   let bottom = 0 * v(vddl)
-  foreach node clk xdut.clockb xdut.latch_p xdut.latch_n xdut.sense_tail xdut.sense_p xdut.sense_n xdut.decide_p xdut.decide_n xdut.set xdut.clear xdut.hold xdut.holdb xdut.hold_mid xdut.holdb_mid out
+  foreach node clk xdut.clock_bar xdut.latch_p xdut.latch_n xdut.sense_tail xdut.sense_p xdut.sense_n xdut.decide_p xdut.decide_n xdut.set xdut.clear xdut.hold xdut.hold_bar xdut.hold_middle xdut.hold_bar_middle out
     let top = (top + v($node) + abs(top - v($node))) / 2
     let bottom = (bottom + v($node) - abs(bottom - v($node))) / 2
   end

@@ -128,11 +128,11 @@ print icc_ua ilogic_ua
 
 define larger(first, second) (first gt second)*first + (first le second)*second
 define smaller(first, second) (first lt second)*first + (first ge second)*second
-let vce_max_v = larger(vecmax(v(outp) - v(xdac.emitp)), vecmax(v(outn) - v(xdac.emitn)))
-let vce_min_v = smaller(vecmin(v(outp) - v(xdac.emitp)), vecmin(v(outn) - v(xdac.emitn)))
-let vbc_max_v = larger(vecmax(v(xdac.basep) - v(outp)), vecmax(v(xdac.basen) - v(outn)))
+let vce_max_v = larger(vecmax(v(outp) - v(xdac.emitter_p)), vecmax(v(outn) - v(xdac.emitter_n)))
+let vce_min_v = smaller(vecmin(v(outp) - v(xdac.emitter_p)), vecmin(v(outn) - v(xdac.emitter_n)))
+let vbc_max_v = larger(vecmax(v(xdac.base_p) - v(outp)), vecmax(v(xdac.base_n) - v(outn)))
 let ipair_min_ua = smaller(vecmin(fine_pos), vecmin(fine_neg))*1e6
-let base_p_v = v(xdac.basep)[512]
+let base_p_v = v(xdac.base_p)[512]
 let tail_v = v(xdac.tail)[512]
 print vce_max_v vce_min_v vbc_max_v ipair_min_ua base_p_v tail_v
 let const.out_level = v(outp)[0]
@@ -158,12 +158,12 @@ alter voutp dc = $&out_high
 alter voutn dc = $&out_high
 op
 let const.ineg_up = -i(voutn)
-let const.vce_high_v = v(outn) - v(xdac.emitn)
+let const.vce_high_v = v(outn) - v(xdac.emitter_n)
 destroy $curplot
 alter vcode dc = 255
 op
 let const.ipos_up = -i(voutp)
-let worst = v(outp) - v(xdac.emitp)
+let worst = v(outp) - v(xdac.emitter_p)
 let const.vce_high_v = larger(const.vce_high_v, worst)
 destroy $curplot
 alter voutp dc = $&out_low
