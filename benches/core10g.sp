@@ -10,7 +10,7 @@ core10g: drawn core at a 10 GHz LO, image rejection at its baseband nodes
 
 * stimulus
 .param flo   = 10g
-.param tone  = 6.325m        ; -40 dBm available from 50 ohm, peak EMF
+.include tone_level.inc
 .param clock = 0.4472        ; 0 dBm differential from two 50 ohm halves, peak EMF per side
 
 vcc     vcc    0 {vdd}

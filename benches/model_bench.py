@@ -13,24 +13,21 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import ripple
 import spice_run
 import tone
+from bad_input import BadInput
 from model import compression, gain, noise, windows
 
 FLO = 8e9
 OFFSET = 100e6
 FRF = FLO + OFFSET
-SOURCE_OHMS = 50.0
 BASES_S = (10e-9, 15e-9)
 DRIVES = (0.02, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2)
 BLOCKER_DBM = (-15, -10, -5, -2, 0, 2, 4, 6)
-
-
-class BadInput(Exception):
-    pass
 
 
 # --------------------------------------------------------------------------
@@ -77,7 +74,7 @@ def star_capacitance(lines):
 # --------------------------------------------------------------------------
 
 def chain(folder, header, netlist):
-    deck = spice_run.render("chain8g.sp", folder, "chain8g.sp", header=header, netlist=netlist)
+    deck = spice_run.render("chain8g.sp", folder, "chain8g.sp", header=header, netlist=netlist, root=spice_run.ROOT)
     spice_run.run(deck)
     whole = tone.read_waves(Path(folder) / "chain.dat")
     waves = tone.window(whole)
@@ -176,54 +173,33 @@ def build(found, celsius):
         baseband=found["z_bb"], feedback=found["fb"], base_rf=found["z_base"], bba=found["bba"], vt=vt)
 
 
-def blocker_loss(mixer, solved, found, dbm):
-    """Loss of the wanted tone's gain under a blocker 1 GHz above the LO (chapter 3.4.4)."""
-    emf = compression.blocker_emf(dbm, SOURCE_OHMS)
-    # the exponential is the junction's, at I_C / v_T; the extrinsic part of
-    # the measured 1 / g_m is linear and degenerates it like the source
-    junction = mixer.tail_amps / mixer.vt
-    extrinsic = 1 / mixer.gm - 1 / junction
-    degeneration = SOURCE_OHMS + extrinsic + (solved["gamma"] * found["z_base"]).real / (mixer.beta + 1)
-    quad = compression.quad_scale(junction, mixer.vt, degeneration, emf)
-    load = gain.parallel(found["z_bb1g"], 1 / mixer.overlap_siemens)
-    virtual = solved["gamma"] * load * found["fb1g"]
-    shunt = solved["zsh_ohm"]
-    z_in = solved["rsw_ohm"] + gain.parallel(virtual, shunt)
-    current = emf / abs(SOURCE_OHMS + z_in)
-    reaching = current * abs(gain.parallel(virtual, shunt) / virtual)
-    at_bba = 2 * float(np.mean(np.abs(mixer.first))) * reaching * abs(load)
-    bba = compression.bba_scale(found["bba_1db_v"], at_bba)
-    return compression.loss_db(quad * bba), at_bba
-
-
-def noise_terms(mixer, solved, found):
-    load = gain.parallel(mixer.baseband, 1 / mixer.overlap_siemens)
-    r_load = gain.parallel(solved["gamma"] * load * mixer.feedback, solved["zsh_ohm"]).real
-    # r_pi of the junction, beta v_T / I_C: base shot noise is 2 q I_B of the
-    # intrinsic device, whatever the extrinsic resistance does to the DC slope
-    r_pi = mixer.beta * mixer.vt / mixer.tail_amps
-    terms = noise.terms(solved["gamma"], found["r_fb"], r_pi, mixer.beta, r_load, SOURCE_OHMS)
-    at_bba = abs(solved["bba_input_per_emf"])
-    terms["bba"] = noise.bba_term(found["bba_noise"], at_bba, SOURCE_OHMS)
-    return terms
-
-
 # --------------------------------------------------------------------------
 # Bench
 # --------------------------------------------------------------------------
 
 def measure(header, netlist, folder):
     lines = netlist_lines(netlist)
-    found = chain(folder, header, netlist)
+    drawn, resistor, star = quad_device(lines), feedback_resistor(lines), star_capacitance(lines)
+
+    # transistor reference, and the baseband network, which needs no level from it
+    found, network = spice_run.together(lambda: chain(folder, header, netlist),
+                                        lambda: baseband(folder, header, netlist))
     swing = windows.lo_swing(found["bases"])
     found["swing_v"] = swing
     found["edge_s"] = windows.edge_time(found["grid"], found["bases"])
-    found["star_farads"] = star_capacitance(lines)
+    found["star_farads"] = star
+    found.update(network)
+
+    # device and bba at the levels of the reference
     vce = found["collector_v"] - found["emitter_v"]
-    found.update(device(folder, header, quad_device(lines), feedback_resistor(lines), vce, found["tail_amps"], swing))
-    found.update(baseband(folder, header, netlist))
-    found["bba_1db_v"] = bba_compression(folder, header, netlist, found["collector_v"])
-    found["bba_noise"] = bba_noise(folder, header, netlist, found["collector_v"])
+    level = found["collector_v"]
+    quad, one_db, density = spice_run.together(
+        lambda: device(folder, header, drawn, resistor, vce, found["tail_amps"], swing),
+        lambda: bba_compression(folder, header, netlist, level),
+        lambda: bba_noise(folder, header, netlist, level))
+    found.update(quad)
+    found["bba_1db_v"] = one_db
+    found["bba_noise"] = density
     return found
 
 
@@ -243,7 +219,8 @@ def figures(found, celsius, folder):
         "gain_diff_db": solved["gain_db"] - found["gain_db"],
         "gain_error_db": abs(solved["gain_db"] - found["gain_db"]),
     }
-    sweep = {dbm: blocker_loss(mixer, solved, found, dbm) for dbm in BLOCKER_DBM}
+    sweep = {dbm: compression.blocker_loss(mixer, solved, dbm, found["z_bb1g"], found["fb1g"], found["bba_1db_v"])
+             for dbm in BLOCKER_DBM}
     printed["blocker5_loss_db"] = sweep[-5][0]
     printed["blocker0_loss_db"], at_bba = sweep[0]
     printed["blocker0_bba_mv"] = 1e3 * at_bba
@@ -251,7 +228,7 @@ def figures(found, celsius, folder):
         table.write("blocker_dbm,loss_db\n")
         for dbm, (loss, _) in sweep.items():
             table.write(f"{dbm},{loss:.4f}\n")
-    terms = noise_terms(mixer, solved, found)
+    terms = noise.receiver_terms(mixer, solved, found["r_fb"], found["bba_noise"])
     for name, value in terms.items():
         printed[f"nf_term_{name}"] = value
     printed["nf_model_db"] = noise.figure_db(terms)
@@ -264,7 +241,7 @@ def compute(header, netlist, folder):
 
 
 def main(argv):
-    return spice_run.report("model_bench.py", compute, (BadInput, tone.BadInput))
+    return spice_run.report("model_bench.py", compute, (BadInput,))
 
 
 if __name__ == "__main__":

@@ -16,20 +16,18 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import offset as offset_bench
 import ripple
 import spice_run
 import tone
+from bad_input import BadInput
 from model import offset, quadrature, windows
 
 FLO = 10e9
 CELLS_INCLUDE = re.compile(r"^\s*\.include\s+\.\./circuits/", re.IGNORECASE)
-
-
-class BadInput(Exception):
-    pass
 
 
 # --------------------------------------------------------------------------
@@ -108,12 +106,12 @@ def tried_codes(running, comparator, ripple, transfer):
     return tried
 
 
-def calibrated(measure, targets, rounds=4):
+def calibrated(measure, targets, measured, rounds=4):
     """Residual and code of each path, with every code that the searches try measured.
 
-    measure(codes, run) returns {path: {code: (output, current)}}; targets
-    maps each path to its running offset, comparator threshold and ripple."""
-    measured = measure(bit_codes(), 0)
+    measure(codes, run) returns {path: {code: (output, current)}}, and
+    measured is what it returned for bit_codes() as run 0; targets maps each
+    path to its running offset, comparator threshold and ripple."""
     for run in range(1, rounds + 1):
         transfers = {path: estimated_transfer(measured[path]) for path in targets}
         missing = set()
@@ -163,15 +161,19 @@ def balance_point(inputs, balance):
 
 def sample(folder, header, netlist, celsius, vddl):
     found = running(folder, header, netlist)
-    thresholds = comparator_offsets(folder, header, netlist, found["output_v"])
-    targets = {path: (1e-3 * found[f"offset_{path}_mv"], thresholds[path], 1e-3 * found[f"ripple_{path}_mv"])
-               for path in ("i", "q")}
 
     def measure(codes, run):
         return trim_codes(folder, header, netlist, found["bb_v"], vddl, codes, run)
 
+    # comparators and the first codes at the running levels, side by side
+    thresholds, measured = spice_run.together(
+        lambda: comparator_offsets(folder, header, netlist, found["output_v"]),
+        lambda: measure(bit_codes(), 0))
+    targets = {path: (1e-3 * found[f"offset_{path}_mv"], thresholds[path], 1e-3 * found[f"ripple_{path}_mv"])
+               for path in ("i", "q")}
+
     printed = {}
-    for path, (residual, code, transfer, _) in calibrated(measure, targets).items():
+    for path, (residual, code, transfer, _) in calibrated(measure, targets, measured).items():
         steps = [transfer[offset.MID ^ (1 << bit)] - transfer[offset.MID] for bit in range(offset.BITS)]
         printed[f"dac_lsb_{path}_mv"] = 1e3 * steps[0]
         printed[f"dac_msb_{path}_mv"] = -1e3 * steps[-1]
@@ -192,7 +194,7 @@ def compute(header, netlist, folder):
 
 
 def main(argv):
-    return spice_run.report("model_mc.py", compute, (BadInput, tone.BadInput))
+    return spice_run.report("model_mc.py", compute, (BadInput,))
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@
 .include ../circuits/receiver.sp
 
 * stimulus levels
-.param tone  = 6.325m        ; -40 dBm available from 50 ohm, peak EMF
+.include tone_level.inc
 .param clock = 0.4472        ; 0 dBm differential from two 50 ohm halves, peak EMF per side
 
 * supplies and idle logic

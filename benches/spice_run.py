@@ -4,12 +4,14 @@
 # ==========================================================================
 """Decks of a command bench are templates under benches/model/. Each run
 fills in the header and netlist that signoff wrote for the corner, runs
-ngspice in the bench's folder and reads what the deck printed."""
+ngspice in the bench's folder and reads what the deck printed. Runs that do
+not depend on each other go side by side on the cores that are free."""
 
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import tone
@@ -18,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "benches" / "model"
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 TIME_LIMIT_S = 1800
+MOST_RUNS = "SPICE_JOBS"
 
 
 class SimulationFailed(Exception):
@@ -54,7 +57,7 @@ def run(deck):
     log = deck.with_suffix(".log")
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                              timeout=TIME_LIMIT_S)
+                              timeout=TIME_LIMIT_S, env=os.environ | {"OMP_NUM_THREADS": "1"})
     except subprocess.TimeoutExpired:
         raise SimulationFailed(f"{deck.name}: no result after {TIME_LIMIT_S} s") from None
     log.write_text(done.stdout + done.stderr)
@@ -65,6 +68,32 @@ def run(deck):
         if lowered.startswith("error") or "simulation interrupted" in lowered or "timestep too small" in lowered:
             raise SimulationFailed(f"{deck.name}: {line.strip()}")
     return parse(done.stdout)
+
+
+def free_cores():
+    """Cores this process may run on less the load average, at least 1, and at most $SPICE_JOBS when it is set."""
+    count = max(1, len(os.sched_getaffinity(0)) - round(os.getloadavg()[0]))
+    most = os.environ.get(MOST_RUNS, "").strip()
+    if not most:
+        return count
+    if not most.isdigit() or int(most) < 1:
+        raise SimulationFailed(f"{MOST_RUNS}={most!r} is not a whole number of runs")
+    return min(count, int(most))
+
+
+def together(*tasks, workers=None):
+    """The results of tasks, functions of no argument that run decks, in the order given.
+
+    The tasks run side by side on up to workers threads (default: the free
+    cores), and each ngspice run keeps to one thread. Every task is let end,
+    and then the first to have failed, in the order given, raises its error,
+    so neither a result nor an error depends on how the runs were spread."""
+    count = min(len(tasks), workers or free_cores())
+    if count <= 1:
+        return [task() for task in tasks]
+    with ThreadPoolExecutor(count) as pool:
+        futures = [pool.submit(task) for task in tasks]
+    return [future.result() for future in futures]
 
 
 def parse(text):

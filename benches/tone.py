@@ -12,8 +12,14 @@ from pathlib import Path
 
 import numpy as np
 
-SOURCE_OHMS = 50.0
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
+from bad_input import BadInput  # noqa: E402
+from model.gain import SOURCE_OHMS  # noqa: E402
+
 TONE_DBM = -40.0
+LEVEL_INCLUDE = ROOT / "benches" / "tone_level.inc"
 OFFSET_HZ = 100e6
 SETTLE_S = 5e-9
 WINDOW_S = 10e-9
@@ -26,10 +32,6 @@ BENCHES = {
     "lo10g": {"flo": 10e9, "blocker": False},
     "sweep": {"flo": None, "blocker": False},
 }
-
-
-class BadInput(Exception):
-    pass
 
 
 # --------------------------------------------------------------------------
@@ -114,10 +116,15 @@ def simulated_flo(waves):
 # Figures
 # --------------------------------------------------------------------------
 
+def source_emf(dbm=TONE_DBM):
+    """Peak EMF of the antenna source that delivers dbm into a matched load."""
+    watts = 10 ** (dbm / 10) * 1e-3
+    return math.sqrt(8 * SOURCE_OHMS * watts)
+
+
 def available_volts():
     """Peak voltage that the source delivers into a matched load."""
-    watts = 10 ** (TONE_DBM / 10) * 1e-3
-    return math.sqrt(8 * SOURCE_OHMS * watts) / 2
+    return source_emf() / 2
 
 
 def baseband(waves, frequency=OFFSET_HZ):
@@ -162,6 +169,25 @@ def power_mw(waves):
     time = waves["time"]
     watts = -(column(waves, "vcc") * column(waves, "ivcc") + column(waves, "vddl") * column(waves, "ivddl"))
     return 1e3 * np.trapezoid(watts, time) / (time[-1] - time[0])
+
+
+# --------------------------------------------------------------------------
+# Tone level of the decks
+# --------------------------------------------------------------------------
+
+def level_include(dbm=TONE_DBM):
+    """The decks' tone parameter, the source EMF for dbm.
+
+    The EMF is written to four digits, which moves a deck's gain by less than
+    0.001 dB against the exact level that gain_db divides by."""
+    return "\n".join([
+        "* " + "=" * 74,
+        f"* {LEVEL_INCLUDE.name}",
+        "* Antenna tone level of the decks, written by tone.py --level",
+        "* " + "=" * 74,
+        "",
+        f".param tone = {1e3 * source_emf(dbm):.4g}m  ; {dbm:g} dBm available from {SOURCE_OHMS:g} ohm, peak EMF",
+        ""])
 
 
 # --------------------------------------------------------------------------
@@ -211,8 +237,12 @@ def report(program, compute):
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: tone.py BENCH   (reads tone.dat and the other files in $SIGNOFF_DIR or the current folder)", file=sys.stderr)
+        print("usage: tone.py BENCH   (reads tone.dat and the other files in $SIGNOFF_DIR or the current folder)\n"
+              f"       tone.py --level (writes {LEVEL_INCLUDE.relative_to(ROOT)} from TONE_DBM)", file=sys.stderr)
         return 2
+    if argv[1] == "--level":
+        LEVEL_INCLUDE.write_text(level_include())
+        return 0
     return report("tone.py", lambda folder: figures(argv[1], folder))
 
 

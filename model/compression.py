@@ -23,18 +23,22 @@ that a single tone compresses by 1 dB at the measured A_1dB. A blocker of
 amplitude B then scales a small tone by the mean of sech^2(B cos(theta) / Y)
 over the blocker's cycle. A_1dB is 0.713 Y, so for small B this is
 1 - 0.254 (B / A_1dB)^2, and it stays positive where a cubic law does not.
+The blocker reaches the bba through the network of eq. 3.3, taken at its
+offset from the LO.
 """
 
 import math
 
 import numpy as np
 
+from model import gain
+
 THETA = np.linspace(0, math.pi, 2001)
 
 ONE_DB = 1 - 10 ** (-1 / 20)
 
 
-def blocker_emf(dbm, source_ohms=50.0):
+def blocker_emf(dbm, source_ohms=gain.SOURCE_OHMS):
     """Peak EMF of a source that delivers dbm into a matched load."""
     watts = 10 ** (dbm / 10) * 1e-3
     return 2 * math.sqrt(2 * source_ohms * watts)
@@ -82,3 +86,24 @@ def loss_db(scale):
     if scale <= 0:
         return math.inf
     return -20 * math.log10(scale)
+
+
+def blocker_loss(mixer, solved, dbm, baseband, feedback, bba_one_db_volts):
+    """Loss in dB of the wanted tone's gain under a blocker of dbm (chapter 3.4.4), and the blocker's amplitude at the bba.
+
+    solved is gain.solve at the LO. baseband and feedback are one path's load
+    and divider at the blocker's offset."""
+    emf = blocker_emf(dbm, mixer.source_ohms)
+
+    # quad, eq. 3.21
+    # The exponential is the junction's, at I_C / v_T. The extrinsic part of
+    # the measured 1 / g_m is linear and degenerates it as the source does.
+    junction = mixer.tail_amps / mixer.vt
+    extrinsic = 1 / mixer.gm - 1 / junction
+    degeneration = mixer.source_ohms + extrinsic + (solved["gamma"] * mixer.base_rf).real / (mixer.beta + 1)
+    quad = quad_scale(junction, mixer.vt, degeneration, emf)
+
+    # bba, across the two paths of its input pair
+    reached = gain.network(mixer, solved["rsw_ohm"], solved["zsh_ohm"], baseband, feedback)
+    at_bba = 2 * emf * abs(reached["path"])
+    return loss_db(quad * bba_scale(bba_one_db_volts, at_bba)), at_bba

@@ -16,6 +16,9 @@ import numpy as np
 
 from model import windows
 
+# antenna source of the specification and of every RF bench
+SOURCE_OHMS = 50.0
+
 
 def parallel(*impedances):
     return 1 / sum(1 / complex(z) for z in impedances)
@@ -60,20 +63,32 @@ class Mixer:
     base_rf: complex        # Z_FB || Z_AC at the RF tone
     bba: complex            # bba differential gain at the offset
     vt: float
-    source_ohms: float = 50.0
+    source_ohms: float = SOURCE_OHMS
+
+
+def network(mixer, rsw, shunt, baseband, feedback):
+    """The RF port and one path's baseband, eq. 3.3, at one baseband offset.
+
+    The port sees R_SW in series with the path's baseband load, gamma-scaled
+    and returned to the base through the feedback divider, in parallel with
+    Z_sh. The part of the port current that reaches the baseband element sets
+    the path's voltage through c_1. baseband and feedback are the path's load
+    and divider at the offset; path is its voltage per volt of source EMF."""
+    gamma = windows.gamma(mixer.first)
+    coefficient = float(np.mean(np.abs(mixer.first)))
+    load = parallel(baseband, 1 / mixer.overlap_siemens)
+    virtual = gamma * load * feedback
+    port = parallel(virtual, shunt)
+    z_in = rsw + port
+    current = 1 / (mixer.source_ohms + z_in)
+    reaching = current * port / virtual
+    path = coefficient * reaching * load
+    return {"load": load, "port": port, "z_in": z_in, "path": path}
 
 
 def solve(mixer, flo_hz):
-    """Input impedance and conversion gain at one LO frequency.
-
-    The RF port sees R_SW in series with the baseband load, gamma-scaled and
-    returned to the base through the feedback divider (eq. 3.3), in parallel
-    with Z_sh. The part of the RF current that reaches the baseband element
-    sets each path's voltage through c_1, and the bba amplifies the I pair."""
+    """Input impedance and conversion gain at one LO frequency, the bba amplifying the I pair."""
     gamma = windows.gamma(mixer.first)
-    coefficient = float(np.mean(np.abs(mixer.first)))
-    load = parallel(mixer.baseband, 1 / mixer.overlap_siemens)
-    virtual = gamma * load * mixer.feedback
     rsw = switch_resistance(mixer.gm, mixer.beta, gamma, mixer.base_rf)
     rho = rsw.real / mixer.source_ohms
     c_in = input_capacitance(mixer.tail_amps, mixer.vt, mixer.ft_hz, mixer.off_farads, mixer.wire_farads)
@@ -81,10 +96,8 @@ def solve(mixer, flo_hz):
     # C_pi charges; the extrinsic emitter resistance in the measured g_m stays in R_SW.
     omega_m = mixer_cutoff(mixer.vt / mixer.tail_amps, c_in)
     shunt = harmonic_shunt(flo_hz, omega_m, rho, mixer.source_ohms)
-    z_in = rsw + parallel(virtual, shunt)
-    current = 1 / (mixer.source_ohms + z_in)
-    reaching = current * parallel(virtual, shunt) / virtual
-    path = coefficient * reaching * load
+    solved = network(mixer, rsw, shunt, mixer.baseband, mixer.feedback)
+    z_in, path = solved["z_in"], solved["path"]
     output = mixer.bba * 2 * path
     gain = abs(output) / 0.5
     return {
@@ -96,6 +109,7 @@ def solve(mixer, flo_hz):
         "zsh_ohm": shunt,
         "rol_ohm": 1 / mixer.overlap_siemens,
         "z_in": z_in,
+        "port": solved["port"],
         "s11_db": 20 * math.log10(abs((z_in - mixer.source_ohms) / (z_in + mixer.source_ohms))),
         "gain_db": 20 * math.log10(gain),
         "bba_input_per_emf": 2 * path,

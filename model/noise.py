@@ -20,11 +20,13 @@ and it is below 0.2 here.
 
 import math
 
+from model import gain
+
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
 
 
-def terms(gamma, r_fb, r_pi, beta, r_load, source_ohms=50.0):
+def terms(gamma, r_fb, r_pi, beta, r_load, source_ohms=gain.SOURCE_OHMS):
     gr = gamma * r_fb
     return {
         "feedback": gr / source_ohms,
@@ -34,9 +36,23 @@ def terms(gamma, r_fb, r_pi, beta, r_load, source_ohms=50.0):
     }
 
 
-def bba_term(input_density, gain_to_input, source_ohms=50.0):
+def bba_term(input_density, gain_to_input, source_ohms=gain.SOURCE_OHMS):
     """input_density in V/sqrt(Hz) at the bba's differential input; gain_to_input is V_in,diff / V_EMF."""
     return input_density ** 2 / (4 * BOLTZMANN * REFERENCE_KELVIN * source_ohms * abs(gain_to_input) ** 2)
+
+
+def receiver_terms(mixer, solved, r_fb, bba_density):
+    """The terms of eq. 3.16 and the bba's, for the mixer as gain.solve found it.
+
+    R_L is the real part of the port's impedance past R_SW. The bba's input
+    noise density bba_density is referred to the source through the solved
+    gain from the source EMF to the bba input."""
+    # r_pi of the junction, beta v_T / I_C: base shot noise is 2 q I_B of the
+    # intrinsic device, whatever the extrinsic resistance does to the DC slope
+    r_pi = mixer.beta * mixer.vt / mixer.tail_amps
+    found = terms(solved["gamma"], r_fb, r_pi, mixer.beta, solved["port"].real, mixer.source_ohms)
+    found["bba"] = bba_term(bba_density, solved["bba_input_per_emf"], mixer.source_ohms)
+    return found
 
 
 def figure_db(contributions):

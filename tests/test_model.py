@@ -7,6 +7,7 @@ import math
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -14,11 +15,14 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model_bench
 import model_mc
 import spice_run
+import tone
+from bad_input import BadInput
 from model import compression, gain, noise, offset, quadrature, windows
 
 VT = windows.thermal_voltage(27)
@@ -137,6 +141,22 @@ def test_overlap_is_a_shunt_on_each_path():
     assert gain.solve(mixer, FLO)["gain_db"] == pytest.approx(expected_gain_db(100.0)[0], abs=0.02)
 
 
+def test_network_divides_like_eq_3_3():
+    mixer = lossless()
+    shunt = 0.8106 / 0.1894 * 50
+    gain_db, port = expected_gain_db(200.0)
+    reached = gain.network(mixer, 0.0, shunt, 200.0, 1.0)
+    assert reached["port"].real == pytest.approx(port, rel=1e-3)
+    assert 20 * math.log10(4.0 * 2 * abs(reached["path"]) / 0.5) == pytest.approx(gain_db, abs=0.01)
+
+    # the divider scales the load that the port sees, R_SW adds in series
+    halved = gain.network(mixer, 0.0, shunt, 200.0, 0.5)
+    assert halved["port"] == pytest.approx(gain.network(mixer, 0.0, shunt, 100.0, 1.0)["port"], rel=1e-9)
+    series = gain.network(mixer, 10.0, shunt, 200.0, 1.0)
+    assert series["z_in"] - reached["z_in"] == pytest.approx(10.0, rel=1e-9)
+    assert abs(series["path"] / reached["path"]) == pytest.approx(abs((50 + port) / (60 + port)), rel=1e-3)
+
+
 # --------------------------------------------------------------------------
 # Image rejection
 # --------------------------------------------------------------------------
@@ -192,6 +212,37 @@ def test_third_order_coefficient_by_inversion():
     assert fit[0] == pytest.approx(third, rel=0.05)
 
 
+def test_blocker_reaches_the_bba_through_the_network():
+    mixer = lossless()
+    solved = gain.solve(mixer, FLO)
+    loss, at_bba = compression.blocker_loss(mixer, solved, -10, 200.0, 1.0, 2.0)
+
+    # at the gain's own offset the blocker's differential amplitude is the
+    # source EMF times the gain to the bba input, the output over the bba's 4
+    emf = 2 * math.sqrt(2 * 50 * 1e-4)
+    assert at_bba == pytest.approx(emf * 10 ** (solved["gain_db"] / 20) * 0.5 / 4.0, rel=1e-9)
+    assert loss == pytest.approx(-20 * math.log10(1 - 0.254 * (at_bba / 2.0) ** 2), rel=5e-3)
+
+    # a bba that is not reached by the blocker at its offset loses nothing
+    quiet, at_bba = compression.blocker_loss(mixer, solved, -10, 1e-3, 1.0, 2.0)
+    assert at_bba < 1e-4 and quiet == pytest.approx(0, abs=1e-6)
+
+
+def test_blocker_compresses_the_degenerated_quad():
+    vt, gm, beta, base = VT, 0.4, 99.0, 500.0
+    mixer = lossless()
+    mixer.gm, mixer.tail_amps, mixer.beta, mixer.base_rf = gm, gm * vt, beta, base
+    solved = {"gamma": 0.2, "rsw_ohm": 1 / gm, "zsh_ohm": 200.0}
+    loss, _ = compression.blocker_loss(mixer, solved, 0, 1e-3, 1.0, 1e3)
+
+    # eq. 3.21 with R_degen = R_S + gamma Z_base / (beta + 1), written out
+    loop = gm * (50 + 0.2 * base / (beta + 1))
+    ratio = (1 - 2 * loop) / (6 * vt ** 2 * (1 + loop) ** 4)
+    scale = 1 + 1.5 * ratio * compression.blocker_emf(0) ** 2
+    assert 0 < scale < 1
+    assert loss == pytest.approx(-20 * math.log10(scale), rel=1e-6)
+
+
 def test_blocker_emf_and_bba_scale():
     assert compression.blocker_emf(0) == pytest.approx(0.6325, rel=1e-3)
     assert compression.limiter_gain(compression.limiter_one_db()) == pytest.approx(1 - compression.ONE_DB, rel=1e-6)
@@ -212,6 +263,24 @@ def test_noise_terms_eq_3_16():
     assert terms["collector_shot"] == pytest.approx(800 ** 2 / (600 * 50 * 300))
     assert terms["baseband_load"] == pytest.approx(15800 ** 2 / (300 ** 2 * 25 * 50))
     assert noise.figure_db({"one": 1.0}) == pytest.approx(10 * math.log10(2))
+
+
+def test_receiver_noise_takes_the_port_and_the_gain_to_the_bba():
+    mixer = lossless()
+    mixer.beta, mixer.tail_amps = 100.0, 10e-3
+    solved = gain.solve(mixer, FLO)
+    terms = noise.receiver_terms(mixer, solved, 1000.0, 10e-9)
+
+    gamma = 2 / math.pi ** 2
+    virtual = gamma * 200.0
+    port = virtual * solved["zsh_ohm"] / (virtual + solved["zsh_ohm"])
+    r_pi = 100.0 * VT / 10e-3
+    assert terms["feedback"] == pytest.approx(gamma * 1000 / 50, rel=1e-3)
+    assert terms["baseband_load"] == pytest.approx(
+        (r_pi + gamma * 1000 + 100 * 50) ** 2 / (100 ** 2 * port * 50), rel=1e-3)
+    to_bba = 10 ** (solved["gain_db"] / 20) * 0.5 / 4.0
+    assert terms["bba"] == pytest.approx((10e-9 / to_bba) ** 2 / (4 * noise.BOLTZMANN * 290 * 50), rel=1e-9)
+    assert list(terms) == ["feedback", "base_shot", "collector_shot", "baseband_load", "bba"]
 
 
 def test_bba_noise_referred_to_the_source():
@@ -336,7 +405,7 @@ def test_searches_try_only_measured_codes():
         return {path: {code: bent_dac(code) for code in codes} for path in ("i", "q")}
 
     targets = {"i": (0.0404, 0.0003, 1e-5), "q": (-0.1507, -0.0002, 1e-5)}
-    results = model_mc.calibrated(measure, targets)
+    results = model_mc.calibrated(measure, targets, measure(model_mc.bit_codes(), 0))
     full = np.array([bent_dac(code) for code in range(256)])
     transresistance = np.polyfit(full[:, 1], full[:, 0], 1)[0]
     for path, (running, comparator, ripple) in targets.items():
@@ -352,7 +421,7 @@ def test_searches_that_never_settle_fail():
         return {path: {code: bent_dac(code) for code in codes} for path in ("i",)}
 
     with pytest.raises(model_mc.BadInput):
-        model_mc.calibrated(measure, {"i": (0.04, 0.0, 0.0)}, rounds=0)
+        model_mc.calibrated(measure, {"i": (0.04, 0.0, 0.0)}, measure(model_mc.bit_codes(), 0), rounds=0)
 
 
 def test_netlist_readers(tmp_path):
@@ -386,6 +455,103 @@ def test_printed_figures_and_tables(tmp_path):
 def test_an_unfilled_template_fails(tmp_path):
     with pytest.raises(spice_run.SimulationFailed):
         spice_run.render("device.sp", tmp_path, "device.sp", header="h.spice")
+
+
+def test_one_error_class_for_every_reader():
+    assert model_bench.BadInput is BadInput and model_mc.BadInput is BadInput and tone.BadInput is BadInput
+
+
+# --------------------------------------------------------------------------
+# Runs side by side
+# --------------------------------------------------------------------------
+
+def sleeper(index, seconds, ended=None):
+    def task():
+        time.sleep(seconds)
+        if ended is not None:
+            ended.append(index)
+        return index
+    return task
+
+
+def failing(message, seconds=0.0):
+    def task():
+        time.sleep(seconds)
+        raise spice_run.SimulationFailed(message)
+    return task
+
+
+def test_results_come_in_the_given_order():
+    tasks = [sleeper(index, 0.2 * (4 - index)) for index in range(4)]
+    start = time.monotonic()
+    assert spice_run.together(*tasks, workers=4) == [0, 1, 2, 3]
+    assert time.monotonic() - start < 1.6
+    assert spice_run.together(*tasks, workers=1) == [0, 1, 2, 3]
+    assert spice_run.together(workers=3) == []
+
+
+def test_a_failed_run_fails_once_the_others_end():
+    ended = []
+    with pytest.raises(spice_run.SimulationFailed, match="first"):
+        spice_run.together(sleeper(0, 0.2, ended), failing("first"), workers=2)
+    assert ended == [0]
+
+    # the first failure in the given order, whichever ends first
+    for workers in (1, 2):
+        with pytest.raises(spice_run.SimulationFailed, match="slow"):
+            spice_run.together(failing("slow", 0.2), failing("quick"), workers=workers)
+        with pytest.raises(spice_run.SimulationFailed, match="quick"):
+            spice_run.together(failing("quick"), failing("slow", 0.2), workers=workers)
+
+
+def test_a_failed_run_fails_the_bench(monkeypatch, tmp_path, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path))
+
+    def compute(header, netlist, folder):
+        good, = spice_run.together(sleeper(0, 0.0))
+        spice_run.together(sleeper(1, 0.1), failing("deck broke"), workers=2)
+        return {"good": good}
+
+    assert spice_run.report("bench.py", compute) == 1
+    printed = capsys.readouterr()
+    assert "deck broke" in printed.err and "good" not in printed.out
+
+
+def test_free_cores_less_the_load(monkeypatch):
+    monkeypatch.setattr(spice_run.os, "sched_getaffinity", lambda pid: set(range(8)))
+    monkeypatch.delenv(spice_run.MOST_RUNS, raising=False)
+    monkeypatch.setattr(spice_run.os, "getloadavg", lambda: (2.6, 0.0, 0.0))
+    assert spice_run.free_cores() == 5
+    monkeypatch.setattr(spice_run.os, "getloadavg", lambda: (0.2, 0.0, 0.0))
+    assert spice_run.free_cores() == 8
+    monkeypatch.setattr(spice_run.os, "getloadavg", lambda: (30.0, 0.0, 0.0))
+    assert spice_run.free_cores() == 1
+    monkeypatch.setattr(spice_run.os, "getloadavg", lambda: (0.0, 0.0, 0.0))
+    monkeypatch.setenv(spice_run.MOST_RUNS, "3")
+    assert spice_run.free_cores() == 3
+    for given in ("0", "two", "-1"):
+        monkeypatch.setenv(spice_run.MOST_RUNS, given)
+        with pytest.raises(spice_run.SimulationFailed):
+            spice_run.free_cores()
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_ngspice_runs_side_by_side(tmp_path):
+    decks = []
+    for index in range(4):
+        deck = tmp_path / f"divider{index}.sp"
+        deck.write_text(f"divider {index}\nv1 a 0 {index + 1}\nr1 a b 1k\nr2 b 0 1k\n"
+                        ".control\nset num_threads=1\nop\nlet half = v(b)\nprint half\n.endc\n.end\n")
+        decks.append(deck)
+    tasks = [lambda deck=deck: spice_run.need(spice_run.run(deck), "half")[0] for deck in decks]
+    assert spice_run.together(*tasks, workers=4) == spice_run.together(*tasks, workers=1) == [0.5, 1.0, 1.5, 2.0]
+
+    # two sources on one node leave no operating point
+    broken = tmp_path / "broken.sp"
+    broken.write_text("broken\nv1 a 0 1\nv2 a 0 2\nr1 a 0 1k\n.control\nset num_threads=1\nop\n.endc\n.end\n")
+    with pytest.raises(spice_run.SimulationFailed, match="broken.sp"):
+        spice_run.together(*tasks, lambda: spice_run.run(broken), workers=4)
 
 
 def test_the_benches_fail_outside_signoff(monkeypatch):

@@ -4,6 +4,7 @@
 # ==========================================================================
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -62,6 +63,40 @@ def test_gain_of_a_known_amplitude(tmp_path):
 
 def test_available_voltage_is_half_the_emf():
     assert tone.available_volts() == pytest.approx(3.1623e-3, rel=1e-3)
+
+
+# --------------------------------------------------------------------------
+# Tone level of the decks
+# --------------------------------------------------------------------------
+
+def test_level_include_known_answers():
+    assert tone.source_emf(-40) == pytest.approx(6.3246e-3, rel=1e-4)
+    assert tone.source_emf(-30) == pytest.approx(20e-3, rel=1e-9)
+    assert ".param tone = 6.325m  ; -40 dBm available from 50 ohm" in tone.level_include(-40)
+    assert ".param tone = 20m  ; -30 dBm available from 50 ohm" in tone.level_include(-30)
+
+
+def test_the_committed_level_include_is_current():
+    assert tone.LEVEL_INCLUDE.read_text() == tone.level_include()
+
+
+def test_every_deck_takes_the_tone_from_the_include():
+    benches = Path(tone.__file__).resolve().parent
+    texts = {path.relative_to(benches).as_posix(): path.read_text()
+             for path in sorted(benches.rglob("*")) if path.suffix in (".sp", ".inc")}
+    defining = [name for name, text in texts.items() if re.search(r"(?im)^\.param\s+tone\b", text)]
+    assert defining == ["tone_level.inc"]
+    using = {name for name, text in texts.items() if "{tone}" in text}
+    reaching = {name for name, text in texts.items() if re.search(r"(?im)^\.include\s+\S*tone_level\.inc\s*$", text)}
+    assert reaching == {"core10g.sp", "model/chain8g.sp", "rf_bench.inc"}
+    for name in using - reaching:
+        assert re.search(r"(?im)^\.include\s+\S*rf_bench\.inc\s*$", texts[name]), name
+
+
+def test_level_option_writes_the_include(tmp_path, monkeypatch):
+    monkeypatch.setattr(tone, "LEVEL_INCLUDE", tmp_path / "tone_level.inc")
+    assert tone.main(["tone.py", "--level"]) == 0
+    assert (tmp_path / "tone_level.inc").read_text() == tone.level_include()
 
 
 def test_quadrature_error_both_senses(tmp_path):

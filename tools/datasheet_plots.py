@@ -15,6 +15,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from bad_input import BadInput  # noqa: E402
+
 GAIN_MIN_DB = 12.0
 S11_MAX_DB = -7.0
 LOSS_MAX_DB = 1.0
@@ -27,10 +29,6 @@ MOST_BYTES = 60_000
 SWEEP_COLUMNS = ["lo_ghz", "gain_db", "s11_db", "status"]
 BLOCKER_COLUMNS = ["blocker_dbm", "loss_db"]
 OFFSET_COLUMNS = ["sample", "untrimmed_i_mv", "untrimmed_q_mv", "offset_i_mv", "offset_q_mv"]
-
-
-class BadInput(Exception):
-    pass
 
 
 # --------------------------------------------------------------------------

@@ -13,6 +13,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from bad_input import BadInput
+
 HEADER = ["row", "where", "value", "unit", "netlist"]
 COLUMNS = ["Row", "Conditions", "Limit", "Minimum", "Typical", "Maximum", "Unit", "Source", "Status"]
 
@@ -28,10 +30,6 @@ MODEL_BENCHES = {"model", "model_mc"}
 
 # values for each statistic, the mean less and plus 3 sigma
 STATISTIC_VALUES = {"3sigma": 2}
-
-
-class BadInput(Exception):
-    pass
 
 
 # --------------------------------------------------------------------------

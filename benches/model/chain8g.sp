@@ -8,7 +8,7 @@ model chain8g: LO chain, core and bba at an 8 GHz LO with the tone
 .include @NETLIST@
 
 .param flo   = 8g
-.param tone  = 6.325m        ; -40 dBm available from 50 ohm, peak EMF
+.include @ROOT@/benches/tone_level.inc
 .param clock = 0.4472        ; 0 dBm differential from two 50 ohm halves, peak EMF per side
 
 * supplies

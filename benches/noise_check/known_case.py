@@ -29,12 +29,14 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[1]))
+from model.gain import SOURCE_OHMS  # noqa: E402
+
 DECK = HERE / "known_case.sp"
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 REFERENCE_KELVIN = 290.0
 CELSIUS = 27.0
-SOURCE_OHMS = 50.0
 FREQUENCY = 100e6
 TIME_LIMIT_S = 300
 
