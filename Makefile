@@ -9,7 +9,7 @@ RF          := lo8g lo5g lo10g
 PYTHON      ?= python3
 CORNER      ?= tt
 
-.PHONY: all rtl probes test signoff offset10g block logic flow model model_mc sweep datasheet clean
+.PHONY: all rtl probes test signoff offset10g offset10g-schematic block logic flow model model_mc sweep datasheet clean
 
 # typical figures, the RF benches side by side
 all: rtl core-layout
@@ -32,12 +32,16 @@ test: rtl core-layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
-# both configurations side by side; the core's log follows the receiver's
+# Both configurations side by side; the core's log follows the receiver's.
+# signoff shares its jobs evenly among the faults, so the receiver gets twice
+# the cores: the comparator fault reruns model_mc's 30 samples, which would
+# otherwise wait on two jobs while the other faults' cores stand idle.
+RECEIVER_JOBS ?= 16
 signoff: rtl core-layout
 	@mkdir -p build
 	@core=0; receiver=0; \
 	signoff run $(CORE_CONFIG) -j 2 > build/signoff-core.log 2>&1 & core_job=$$!; \
-	signoff run $(CONFIG) -j 8 || receiver=$$?; \
+	signoff run $(CONFIG) -j $(RECEIVER_JOBS) || receiver=$$?; \
 	wait $$core_job || core=$$?; \
 	echo "---- signoff run $(CORE_CONFIG) ----"; cat build/signoff-core.log; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
@@ -47,6 +51,16 @@ signoff: rtl core-layout
 offset10g: core-layout
 	signoff sim $(CONFIG) offset10g --corner tt --samples 30 --out build/offset10g -j 4
 	$(PYTHON) tools/mc_summary.py build/offset10g/spec/offset10g 30 | tee build/offset10g/summary.txt
+
+# the same 30 samples on the core's LVS schematic, whose bases are reached
+# through its hierarchy
+offset10g-schematic: core-layout
+	@mkdir -p build/offset10g-schematic
+	sed -e 's/xcore\.xmixer_base/xcore.xmixer.base/g' -e 's#\.\./circuits/#../../circuits/#' \
+	    benches/offset10g.sp > build/offset10g-schematic/offset10g.sp
+	signoff sim benches/offset10g_schematic/schematic.toml offset10g --corner tt --samples 30 --schematic \
+	    --out build/offset10g-schematic/sim -j 4
+	$(PYTHON) tools/mc_summary.py build/offset10g-schematic/sim/spec/offset10g 30 | tee build/offset10g-schematic/summary.txt
 
 # model at typical, and its 30-sample mismatch run with the table for the datasheet
 model: core-layout
@@ -109,9 +123,13 @@ build/core/core.sp: $(CORE_PARTS)
 	  echo "* Wire capacitors (cw_) and includes are left out, the extraction gives the wiring."; \
 	  cat $(CORE_PARTS) | grep -v -i -E '^[[:space:]]*(cw_|\.include)'; } > $@
 
-build/core/core.gds: layout/core.py
+# the script takes its sizes from the circuits; its tables of current density and
+# series resistance go to build/core/tables.txt
+build/core/core.gds: layout/core.py circuits/retimer.sp circuits/mixer.sp tools/core_pictures.py
 	@mkdir -p build/core doc
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/core.py build/core/core.gds doc/core_layout.png
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/core.py build/core/core.gds build/core/pictures \
+	    > build/core/tables.txt || { cat build/core/tables.txt; rm -f build/core/core.gds; exit 1; }
+	$(PYTHON) tools/core_pictures.py build/core/pictures doc/core_layout.png doc/core_centre.png
 
 # drawn core: DRC, LVS, extraction, core_irr and its planted fault
 core-signoff: core-layout

@@ -43,9 +43,9 @@ def quad_device(lines):
     """Instance parameters of the P0 quad device, as drawn."""
     for line in lines:
         words = line.split()
-        if words and words[0] == "xmixer_xpath0_xq" and "npn13g2" in words:
+        if words and words[0] == "xmixer_xpath0_xq_switch" and "npn13g2" in words:
             return " ".join(words[words.index("npn13g2") + 1:])
-    raise BadInput("no quad device xmixer_xpath0_xq in the netlist")
+    raise BadInput("no quad device xmixer_xpath0_xq_switch in the netlist")
 
 
 def feedback_resistor(lines):
@@ -62,10 +62,10 @@ def star_capacitance(lines):
     total = 0.0
     for line in lines:
         words = line.split()
-        if len(words) >= 4 and words[0].startswith("c") and "xmixer_emit" in words[1:3]:
+        if len(words) >= 4 and words[0].startswith("c") and "xmixer_emitter" in words[1:3]:
             total += float(words[3])
     if total <= 0:
-        raise BadInput("no extracted capacitance on xmixer_emit")
+        raise BadInput("no extracted capacitance on xmixer_emitter")
     return total
 
 

@@ -5,49 +5,50 @@
 
 * One double-balanced gate. The clock phase steers the tail on the lower
 * level; its complement feeds a single upper device whose collector returns to
-* the output, so every lower collector sits two V_BE under VCC.
-.subckt and_gate clk clkb dat datb out vcc vup bsink vss
-xqlow   upper  clk    tail   vss npn13G2 Nx=2      ; 3.2 mA tail
-xqlowb  bal    clkb   tail   vss npn13G2 Nx=2
-xqdat   nand   dat    upper  vss npn13G2 Nx=2
-xqdatb  yand   datb   upper  vss npn13G2 Nx=2
-xqbal   yand   vup    bal    vss npn13G2 Nx=2      ; keeps the CKB-side collector off VCC
-xrnand  vcc    nand   vss rppd w=2u l=1.06u        ; 170 ohm, matches the output load
-xryand  vcc    yand   vss rppd w=2u l=1.06u        ; 170 ohm, 0.55 V pulse
-xqtail  tail   bsink  stail  vss npn13G2 Nx=2
-xrtail  stail  vss    vss rppd w=2u l=1.28u        ; 200 ohm
-cw_up   upper  vss 4f
-cw_sp   bal    vss 4f
-cw_y    yand   vss 6f
-cw_n    nand   vss 4f
+* the output, so every lower collector sits two V_BE under VCC. Resistor
+* widths hold each DC current on one row of cuts at the head.
+.subckt and_gate clock clock_bar data data_bar out vcc upper_bias sink_bias vss
+xq_clock         upper            clock        tail            vss npn13G2 Nx=2   ; 3.2 mA tail
+xq_clock_bar     balance          clock_bar    tail            vss npn13G2 Nx=2
+xq_data          nand             data         upper           vss npn13G2 Nx=2
+xq_data_bar      and_output       data_bar     upper           vss npn13G2 Nx=2
+xq_balance       and_output       upper_bias   balance         vss npn13G2 Nx=2   ; keeps the CKB-side collector off VCC
+xr_nand          vcc              nand         vss rppd w=4u l=2.38u              ; 172 ohm, matches the output load
+xr_and           vcc              and_output   vss rppd w=4u l=2.38u              ; 172 ohm, 0.55 V pulse
+xq_tail          tail             sink_bias    tail_emitter    vss npn13G2 Nx=2
+xr_tail          tail_emitter     vss          vss rppd w=4.5u l=3.205u           ; 200 ohm
+cw_upper         upper            vss          4f
+cw_balance       balance          vss          4f
+cw_and_output    and_output       vss          6f
+cw_nand          nand             vss          4f
 
 * driver into C_LO
-xqdrv   vdrv   yand   out    vss npn13G2 Nx=2
-xrdrv   out    vss    vss rppd w=2u l=4.4u         ; 600 ohm, about 3.5 mA for the 25% edges
-xrcol   vcc    vdrv   vss rppd w=4u l=0.66u        ; 60 ohm keeps the driver under 1.3 V
-cw_out  out    vss 30f
+xq_driver        driver_collector and_output   out             vss npn13G2 Nx=2
+xr_driver        out              vss          vss rppd w=5u l=11.34u             ; 600 ohm, about 3.5 mA for the 25% edges
+xr_collector     vcc              driver_collector vss rppd w=5u l=0.895u         ; 60 ohm keeps the driver under 1.3 V
+cw_out           out              vss          30f
 .ends and_gate
 
 .subckt retimer ck ckb m mb s sb p0 p90 p180 p270 vcc vss
 
 * gates
-xand0    ck   ckb  sb  s   p0    vcc vup bsink vss and_gate
-xand90   ckb  ck   m   mb  p90   vcc vup bsink vss and_gate
-xand180  ck   ckb  s   sb  p180  vcc vup bsink vss and_gate
-xand270  ckb  ck   mb  m   p270  vcc vup bsink vss and_gate
+xand0            ck    ckb   sb    s     p0    vcc upper_bias sink_bias vss and_gate
+xand90           ckb   ck    m     mb    p90   vcc upper_bias sink_bias vss and_gate
+xand180          ck    ckb   s     sb    p180  vcc upper_bias sink_bias vss and_gate
+xand270          ckb   ck    mb    m     p270  vcc upper_bias sink_bias vss and_gate
 
-* upper bal   bias, near the middle of the divider swing
-xrut    vcc    vup    vss rppd w=1u l=1.28u        ; 400 ohm
-xrub    vup    vss    vss rppd w=1u l=32.8u        ; 8.5 kohm
-xcup    vup    vss    cap_cmim w=12u l=12u
+* upper balance bias, near the middle of the divider swing
+xr_upper_top     vcc              upper_bias     vss rppd w=1u l=1.28u            ; 400 ohm
+xr_upper_bottom  upper_bias       vss            vss rppd w=1u l=32.8u            ; 8.5 kohm
+xc_upper         vss              upper_bias     cap_cmim w=12u l=12u
 
 * tail bias
 * The base tracks V_BE + 0.28 (VCC - V_BE), so the tails keep headroom at
 * slow_cold and stay under 1.3 V at fast_hot.
-xrst    vcc    bsink  vss rppd w=1u l=27.4u        ; 7.1 kohm
-xqsref  bsink  bsink  sref   vss npn13G2 Nx=1
-xrsref  sref   vss    vss rppd w=1u l=10u          ; 2.65 kohm
-xcsink  bsink  vss    cap_cmim w=12u l=12u
+xr_sink_top      vcc              sink_bias      vss rppd w=1u l=27.4u            ; 7.1 kohm
+xq_sink_reference sink_bias       sink_bias      sink_reference vss npn13G2 Nx=1
+xr_sink_reference sink_reference  vss            vss rppd w=1u l=10u              ; 2.65 kohm
+xc_sink          vss              sink_bias      cap_cmim w=12u l=12u
 
 * wires
 cw_ck   ck     vss 20f

@@ -814,7 +814,8 @@ r_b, the form of eq. 3.16 with gamma = 1 and no load term. By hand it gives 32.0
 The four frozen states are alike, so the estimate equals one state, and every source of the ON
 path counts with gamma = 1, where eq. 3.16 scales R_FB by gamma, base shot noise by gamma^2 and the
 load through R_L. No duty weight can turn one into the other. The five largest contributions to
-the estimate at tt (P0 frozen, output v(ip, in) at 100 MHz, F = 239.5) are listed below.
+the estimate at tt (P0 frozen, output v(ip, in) at 100 MHz, F = 239.5) are listed below, under
+the devices' present names.
 
 .. list-table::
    :header-rows: 1
@@ -828,13 +829,13 @@ the estimate at tt (P0 frozen, output v(ip, in) at 100 MHz, F = 239.5) are liste
    * - xbba_i.xfeedback.xrinn
      - 10.9 %
      - 960 ohm input resistor of the I bba, from the OFF path P180
-   * - xfb0.xrfb
+   * - xfeedback0.xr_feedback
      - 8.9 %
      - R_FB of the ON path
-   * - xdac_i.xliftp
+   * - xdac_i.xr_lift_p
      - 7.0 %
      - 66 kohm base-lift resistor of the I trim DAC's output pair
-   * - xdac_i.xliftn
+   * - xdac_i.xr_lift_n
      - 6.7 %
      - the same, other side
 

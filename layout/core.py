@@ -3,9 +3,12 @@
 # Layout of the divqn core, retimer and mixer
 # ==========================================================================
 
+import math
 import os
+import re
 import sys
 from collections import defaultdict
+from pathlib import Path
 
 import klayout.db as db
 
@@ -14,17 +17,149 @@ sys.path.append(os.path.join(KIT, "python"))
 sys.path.append(os.path.join(KIT, "python/pycell4klayout-api/source/python"))
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
+ROOT = Path(__file__).resolve().parent.parent
+
 # --------------------------------------------------------------------------
 # Layers and rules
 # --------------------------------------------------------------------------
 
-METALS = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-VIAS = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-TEXTS = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
+TOP1, TOP2 = 6, 7
+METALS = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), TOP1: (126, 0), TOP2: (134, 0)}
+NAMES = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", TOP1: "TopMetal1", TOP2: "TopMetal2"}
+TEXTS = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), TOP1: (126, 25), TOP2: (134, 25)}
 SUBSTRATE_TEXT = (40, 25)
-SPACE = {1: 0.18, 2: 0.21, 3: 0.21, 4: 0.21, 5: 0.21, 6: 1.64}
-WIRE = 0.4
-PITCH = 0.8
+SPACE = {1: 0.22, 2: 0.24, 3: 0.24, 4: 0.24, 5: 0.24, TOP1: 1.64, TOP2: 2.0}
+
+# via n joins metal n to metal n + 1: size, space, space in an array over 3 by 3, enclosures below and above
+VIAS = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
+VIA_NAMES = {1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4", 5: "TopVia1", 6: "TopVia2"}
+CUT = {1: (0.19, 0.22, 0.29, 0.05, 0.05), 2: (0.19, 0.22, 0.29, 0.05, 0.05),
+       3: (0.19, 0.22, 0.29, 0.05, 0.05), 4: (0.19, 0.22, 0.29, 0.05, 0.05),
+       5: (0.42, 0.42, 0.42, 0.10, 0.42), 6: (0.90, 1.06, 1.06, 0.50, 0.50)}
+
+# Kit figures. The DC limits are the averages of the kit's standard-cell LEF,
+# which states no temperature; they are held at 85 C unchanged. Resistances are
+# the typical sheet and cut values of the kit's extraction rules.
+DC_LIMIT = {1: 1.0, 2: 2.0, 3: 2.0, 4: 2.0, 5: 2.0, TOP1: 15.0, TOP2: 16.0}        # mA/um
+CUT_LIMIT = {1: 0.4, 2: 0.4, 3: 0.4, 4: 0.4, 5: 1.4, 6: 10.0}                      # mA per cut
+SHEET_OHMS = {1: 0.110, 2: 0.088, 3: 0.088, 4: 0.088, 5: 0.088, TOP1: 0.018, TOP2: 0.011}
+CUT_OHMS = {1: 9.0, 2: 9.0, 3: 9.0, 4: 9.0, 5: 2.2, 6: 1.1}
+PATH_LIMIT = 1.0                                                                   # ohm
+GRID = 0.005
+
+
+def down(value):
+    return math.floor(value / GRID + 1e-6) * GRID
+
+
+def up(value):
+    return math.ceil(value / GRID - 1e-6) * GRID
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+# --------------------------------------------------------------------------
+# Sizes from the circuit files
+# --------------------------------------------------------------------------
+
+
+def circuit_sizes(*files):
+    """Parameters of every npn13G2, rppd and cap_cmim, by subcircuit and instance."""
+    sizes = defaultdict(dict)
+    for name in files:
+        cell = None
+        for line in (ROOT / "circuits" / name).read_text().splitlines():
+            words = line.split(";")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                cell = words[1]
+            elif words[0].lower() == ".ends":
+                cell = None
+            elif cell and words[0].lower().startswith("x"):
+                params = dict(re.findall(r"(\w+)=([\w.]+)", " ".join(words)))
+                sizes[cell][words[0].lower()] = {key: float(value.rstrip("u")) for key, value in params.items()}
+    return sizes
+
+
+SIZES = circuit_sizes("retimer.sp", "mixer.sp")
+
+
+def size(cell, device, key):
+    try:
+        return SIZES[cell][device][key]
+    except KeyError:
+        raise SystemExit(f"error: circuits have no {key} for {device} in {cell}") from None
+
+
+# --------------------------------------------------------------------------
+# Currents, the largest at any sign-off corner (fast_hot, 3.6 V, 85 C), from
+# an operating point of the core with the LO running
+# --------------------------------------------------------------------------
+
+TAIL_MA = 14.9                    # mixer tail, 12 mA at tt
+PATH_MA = TAIL_MA / 4             # each quad collector and emitter, averaged over the LO period
+HALF_MA = TAIL_MA / 2             # each half of the tail sink
+GATE_MA = 3.53                    # AND gate tail
+DRIVER_MA = 4.22                  # LO driver
+# Averages over the LO period: the clock steers the gate tail half the time
+# each way, and the data pair a quarter of it.
+BRANCH_MA = {"tail": GATE_MA, "tail_emitter": GATE_MA, "upper": GATE_MA / 2, "balance": GATE_MA / 2,
+             "nand": GATE_MA / 4, "and_output": GATE_MA * 3 / 4, "driver_collector": DRIVER_MA, "out": DRIVER_MA}
+BIAS_MA = 0.6                     # each bias reference
+RAIL_MA = 2 * (GATE_MA + DRIVER_MA + PATH_MA) + 2 * BIAS_MA   # one half of the core
+CORE_MA = 47.2                    # whole core from VCC
+
+# --------------------------------------------------------------------------
+# Records of current density and series resistance
+# --------------------------------------------------------------------------
+
+
+class Ledger:
+    def __init__(self):
+        self.items = []
+        self.paths = defaultdict(list)
+
+    def wire(self, net, where, metal, width, current):
+        self.items.append((net, where, NAMES[metal], f"{width:.2f} um", current, width * DC_LIMIT[metal]))
+
+    def wires(self, net, where, metals, width, current):
+        names = "+".join(NAMES[m] for m in metals)
+        self.items.append((net, where, names, f"{width:.2f} um", current, sum(width * DC_LIMIT[m] for m in metals)))
+
+    def cuts(self, net, where, via, count, current):
+        self.items.append((net, where, VIA_NAMES[via], f"{count} cuts", current, count * CUT_LIMIT[via]))
+
+    def segment(self, path, what, ohms):
+        self.paths[path].append((what, ohms))
+
+    def report(self):
+        failed = []
+        print("Current density, worst sign-off corner (fast_hot)")
+        print(f"  {'net':<18} {'where':<30} {'layer':<14} {'size':>10} {'mA':>7} {'limit mA':>9}")
+        for net, where, layer, extent, current, limit in self.items:
+            flag = "" if current <= limit else "  UNDER LIMIT"
+            print(f"  {net:<18} {where:<30} {layer:<14} {extent:>10} {current:7.2f} {limit:9.2f}{flag}")
+            if flag:
+                failed.append(f"{net} {where}: {current:.2f} mA on {extent} of {layer}, limit {limit:.2f} mA")
+        print("Series resistance of the signal paths")
+        for path, parts in self.paths.items():
+            total = sum(ohms for _, ohms in parts)
+            detail = ", ".join(f"{what} {ohms:.3f}" for what, ohms in parts)
+            flag = "" if total <= PATH_LIMIT else "  OVER LIMIT"
+            print(f"  {path:<24} {total:6.3f} ohm{flag}  ({detail})")
+            if flag:
+                failed.append(f"{path}: {total:.3f} ohm, limit {PATH_LIMIT} ohm")
+        return failed
+
+
+LEDGER = Ledger()
+
+
+def squares(metal, length, width):
+    return SHEET_OHMS[metal] * length / width
+
 
 # --------------------------------------------------------------------------
 # Drawing with nets
@@ -40,47 +175,75 @@ class Sheet:
         self.shapes = []
 
     def rect(self, metal, x1, y1, x2, y2, net):
-        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        box = db.DBox(down(min(x1, x2)), down(min(y1, y2)), up(max(x1, x2)), up(max(y1, y2)))
         self.cell.shapes(self.layout.layer(*METALS[metal])).insert(box)
         self.shapes.append((metal, box, net))
+        return box
 
     def mark(self, metal, x1, y1, x2, y2, net):
         """A shape the kit's cell already draws, kept only for the check."""
         self.shapes.append((metal, db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)), net))
 
-    def hline(self, metal, y, x1, x2, net, width=WIRE):
+    def hline(self, metal, y, x1, x2, net, width=0.4):
         half = width / 2
-        self.rect(metal, min(x1, x2) - half, y - half, max(x1, x2) + half, y + half, net)
+        return self.rect(metal, min(x1, x2) - half, y - half, max(x1, x2) + half, y + half, net)
 
-    def vline(self, metal, x, y1, y2, net, width=WIRE):
+    def vline(self, metal, x, y1, y2, net, width=0.4):
         half = width / 2
-        self.rect(metal, x - half, min(y1, y2) - half, x + half, max(y1, y2) + half, net)
+        return self.rect(metal, x - half, min(y1, y2) - half, x + half, max(y1, y2) + half, net)
 
-    def cut(self, via, x, y, size):
-        half = size / 2
-        self.cell.shapes(self.layout.layer(*VIAS[via])).insert(db.DBox(x - half, y - half, x + half, y + half))
+    def cuts(self, via, x1, y1, x2, y2):
+        """The most cuts of one via layer that fit in a box, centred; returns the count."""
+        side, space, wide, _, _ = CUT[via]
+        x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
 
-    def stack(self, x, y, low, high, net, flat_m2=False):
-        """Vias from metal low up to metal high at one point, with a landing pad on each metal.
+        def fit(span, gap):
+            return max(0, int(math.floor((span - side) / (side + gap) + 1e-6)) + 1) if span >= side - 1e-6 else 0
+        # An array over 3 by 3 needs the wider space in one direction, and the kit
+        # also counts neighbours within 0.311 um, so the other direction keeps
+        # its cuts either 3 or fewer or farther apart than that.
+        apart = max(wide, 0.32) if via <= 4 else wide
+        choices = []
+        for gap_x, gap_y in [(space, space), (wide, wide), (apart, space), (space, apart)]:
+            across, rows = fit(x2 - x1, gap_x), fit(y2 - y1, gap_y)
+            if via <= 4 and across > 3 and rows > 3 and gap_x == gap_y == space:
+                choices += [(3 * rows, gap_x, gap_y, 3, rows), (across * 3, gap_x, gap_y, across, 3)]
+                continue
+            choices.append((across * rows, gap_x, gap_y, across, rows))
+        _, gap_x, gap_y, across, rows = max(choices, key=lambda choice: choice[0])
+        if across == 0 or rows == 0:
+            raise SystemExit(f"error: no {VIA_NAMES[via]} cut fits in ({x1:g}, {y1:g}) to ({x2:g}, {y2:g})")
 
-        flat_m2 lands on a device's own Metal1 bar, which is too narrow for a square pad, and keeps the
-        Metal2 pad clear of the emitter strip beside it.
-        """
+        def start(low, high, count, step):
+            extent = (count - 1) * step + side
+            first = down((low + high - extent) / 2)
+            return first if first >= low - 1e-9 else up((low + high - extent) / 2)
+        step_x, step_y = side + gap_x, side + gap_y
+        start_x, start_y = start(x1, x2, across, step_x), start(y1, y2, rows, step_y)
+        layer = self.layout.layer(*VIAS[via])
+        for i in range(across):
+            for j in range(rows):
+                x, y = start_x + i * step_x, start_y + j * step_y
+                self.cell.shapes(layer).insert(db.DBox(x, y, x + side, y + side))
+        return across * rows
+
+    def stack(self, x1, y1, x2, y2, low, high, net, skip_low=False):
+        """Plates on every metal from low to high over one box and the most cuts between; returns cuts by via."""
+        found = {}
         for metal in range(low, high + 1):
-            if metal == 1 and flat_m2:
+            if metal == low and skip_low:
                 continue
-            if metal == 6:
-                half = 0.85
-            elif metal == 5 and high == 6:
-                half = 0.35
-            elif metal == 2 and flat_m2:
-                self.rect(2, x - 0.4, y - 0.1, x + 0.4, y + 0.1, net)
-                continue
-            else:
-                half = 0.2
-            self.rect(metal, x - half, y - half, x + half, y + half, net)
+            self.rect(metal, x1, y1, x2, y2, net)
         for via in range(low, high):
-            self.cut(via, x, y, 0.42 if via == 5 else 0.19)
+            edge = max(CUT[via][3], CUT[via][4])
+            found[via] = self.cuts(via, x1 + edge, y1 + edge, x2 - edge, y2 - edge)
+        return found
+
+    def pad(self, x, y, low, high, net, half=0.2):
+        """A small square stack at one point, for signals of no DC current."""
+        if high >= TOP1:
+            half = max(half, 1.0)
+        return self.stack(x - half, y - half, x + half, y + half, low, high, net)
 
     def label(self, metal, x, y, text):
         layer = SUBSTRATE_TEXT if metal == 0 else TEXTS[metal]
@@ -88,7 +251,7 @@ class Sheet:
 
     def place(self, device, params, x, y, turn=0):
         pcell = self.layout.create_cell(device, "SG13_dev", params)
-        trans = db.DCplxTrans(1, turn, False, db.DVector(x, y))
+        trans = db.DCplxTrans(1, turn, False, db.DVector(snap(x), snap(y)))
         self.cell.insert(db.DCellInstArray(pcell.cell_index(), trans))
         return trans
 
@@ -96,6 +259,17 @@ class Sheet:
         self.cell.insert(db.DCellInstArray(other.cell.cell_index(), trans))
         for metal, box, net in other.shapes:
             self.shapes.append((metal, box.transformed(trans), nets(net)))
+
+
+def record(where, net, found, current, path=None, vias=None):
+    """Cut counts of one stack into the ledger, as DC and as series resistance."""
+    for via, count in found.items():
+        if vias is not None and via not in vias:
+            continue
+        if current:
+            LEDGER.cuts(net, where, via, count, current)
+        if path:
+            LEDGER.segment(path, f"{VIA_NAMES[via]} x{count}", CUT_OHMS[via] / count)
 
 
 # --------------------------------------------------------------------------
@@ -108,273 +282,363 @@ class Npn:
 
     def __init__(self, sheet, x, y, fingers, nets):
         collector, base, emitter = nets
-        self.sheet, self.x, self.y = sheet, x, y
+        self.sheet, self.x, self.y, self.nets = sheet, x, y, nets
         self.span = 1.85 * (fingers - 1)
-        sheet.place("npn13G2", {"Nx": fingers}, x, y)
+        sheet.place("npn13G2", {"Nx": int(fingers)}, x, y)
         top = 1.25 if fingers == 1 else 1.46
-        self.collector_y = y + (1.13 if fingers == 1 else 1.24)
-        self.base_y = y - 1.14
-        sheet.mark(1, x - 0.925, y + 1.01, x + self.span + 0.925, y + top, collector)
+        self.left, self.right = x - 0.925, x + self.span + 0.925
+        self.middle = x + self.span / 2
+        sheet.mark(1, self.left, y + 1.01, self.right, y + top, collector)
         sheet.mark(1, x - 0.975, y - 1.26, x + self.span + 0.975, y - 1.02, base)
-        sheet.mark(1, x - 0.925, y - 0.785, x + self.span + 0.925, y + 0.77, emitter)
-        sheet.mark(2, x - 0.925, y - 0.785, x + self.span + 0.925, y + 0.77, emitter)
-        self.nets = nets
-        self.right = x + self.span + 0.925
-        self.emitter_x = self.right + 0.7
+        sheet.mark(1, self.left, y - 0.785, self.right, y + 0.77, emitter)
+        sheet.mark(2, self.left, y - 0.785, self.right, y + 0.77, emitter)
 
-    def collector(self, dx, up_to):
-        """Via on the collector bar and a Metal2 riser up to a Metal3 track."""
-        x = self.x + dx
-        net = self.nets[0]
-        self.sheet.stack(x, self.collector_y, 1, 2, net, flat_m2=True)
-        self.sheet.vline(2, x, self.collector_y + 0.1, up_to, net)
-        self.sheet.stack(x, up_to, 2, 3, net)
+    def collector_plate(self, top=2.2, plate_top=2.6, east=None, plate_bottom=1.01):
+        """Metal1 grown above the collector bar, one Via1 array, and a Metal2 plate; returns the cut count.
 
-    def base(self, dx, down_to):
-        x = self.x + dx
-        net = self.nets[1]
-        self.sheet.stack(x, self.base_y, 1, 2, net, flat_m2=True)
-        self.sheet.vline(2, x, self.base_y - 0.1, down_to, net)
-        self.sheet.stack(x, down_to, 2, 3, net)
+        A plate_bottom above 1.01 keeps the Metal2 plate off the emitter strip, and the cuts then sit on
+        the grown Metal1 above the bar.
+        """
+        net, y = self.nets[0], self.y
+        self.sheet.rect(1, self.left, y + 1.02, self.right, y + top, net)
+        self.sheet.rect(2, self.left, y + plate_bottom, east if east else self.right, y + plate_top, net)
+        low = max(1.07, plate_bottom + 0.05)
+        return self.sheet.cuts(1, self.left + 0.05, y + low, self.right - 0.05, y + top - 0.05)
 
-    def emitter(self, *ends):
-        """Emitter strip led out to the right on Metal2, then up or down to Metal3 tracks."""
-        net = self.nets[2]
-        self.sheet.rect(2, self.right - 0.1, self.y - 0.3, self.emitter_x + 0.15, self.y + 0.3, net)
-        for end in ends:
-            self.sheet.vline(2, self.emitter_x, self.y, end, net)
-            self.sheet.stack(self.emitter_x, end, 2, 3, net)
+    def base_plate(self, bottom=-2.4, plate_bottom=-2.6, east=None, plate_top=-1.025):
+        """The same below the base bar."""
+        net, y = self.nets[1], self.y
+        self.sheet.rect(1, self.x - 0.975, y + bottom, self.x + self.span + 0.975, y - 1.02, net)
+        self.sheet.rect(2, self.x - 0.975, y + plate_bottom, east if east else self.x + self.span + 0.975,
+                        y + plate_top, net)
+        high = min(-1.075, plate_top - 0.05)
+        return self.sheet.cuts(1, self.x - 0.925, y + bottom + 0.05, self.x + self.span + 0.925, y + high)
+
+    def base_tap(self, x):
+        """A few Via1 cuts on the base bar for a signal of no DC current, and a Metal2 landing below."""
+        net, y = self.nets[1], self.y
+        self.sheet.rect(1, x - 0.5, y - 1.26, x + 0.5, y - 1.02, net)
+        self.sheet.rect(2, x - 0.5, y - 1.5, x + 0.5, y - 1.025, net)
+        self.sheet.cuts(1, x - 0.45, y - 1.235, x + 0.45, y - 1.045)
+
+    def emitter_cuts(self, east=None, top=0.77):
+        """Via2 over the emitter strip up to top, with the strip grown east on Metal2; returns the cut count."""
+        net, y = self.nets[2], self.y
+        right = east if east else self.right
+        self.sheet.rect(2, self.left, y - 0.785, right, y + 0.77, net)
+        return self.sheet.cuts(2, self.left + 0.05, y - 0.735, right - 0.05, y + min(top, 0.77) - 0.05)
 
 
 class Resistor:
-    """rppd standing on its lower contact; ends are the centres of the two contacts."""
+    """rppd standing on its lower head; heads are (x1, y1, x2, y2) boxes of their Metal1."""
 
     def __init__(self, sheet, x, y, width, length, nets, turn=0):
-        self.sheet = sheet
+        self.sheet, self.width = sheet, width
         trans = sheet.place("rppd", {"w": f"{width}u", "l": f"{length}u"}, x, y, turn)
-        self.ends = []
+        self.heads = []
         for (y1, y2), net in zip([(-0.43, -0.13), (length + 0.13, length + 0.43)], nets):
             box = db.DBox(0.02, y1, width - 0.02, y2).transformed(trans)
             sheet.mark(1, box.left, box.bottom, box.right, box.top, net)
-            self.ends.append((box.center().x, box.center().y, net))
+            self.heads.append((box, net))
 
-    def lead(self, end, to):
-        """Via on one contact and Metal2 up or down to a Metal3 track."""
-        x, y, net = self.ends[end]
-        self.sheet.stack(x, y, 1, 2, net)
-        self.sheet.vline(2, x, y, to, net)
-        self.sheet.stack(x, to, 2, 3, net)
+    def head(self, end, reach=None):
+        """One row of Via1 over a head and a Metal2 plate; reach grows the plate to that coordinate."""
+        box, net = self.heads[end]
+        count = self.sheet.cuts(1, box.left + 0.05, box.bottom + 0.055, box.right - 0.05, box.top - 0.055)
+        x1, y1, x2, y2 = box.left, box.bottom - 0.05, box.right, box.top + 0.05
+        if reach is not None:
+            if box.width() > box.height():
+                y1, y2 = min(y1, reach), max(y2, reach)
+            else:
+                x1, x2 = min(x1, reach), max(x2, reach)
+        self.sheet.rect(2, x1, y1, x2, y2, net)
+        return count, box
 
 
 class Mim:
     """cap_cmim with its origin at the lower left of the MIM: TopMetal1 is the first net, Metal5 the second."""
 
     def __init__(self, sheet, x, y, width, length, nets):
-        self.sheet, self.x, self.y, self.width, self.length = sheet, x, y, width, length
+        self.sheet, self.x, self.y, self.width, self.length, self.nets = sheet, x, y, width, length, nets
         sheet.place("cmim", {"w": f"{width}u", "l": f"{length}u"}, x, y)
         sheet.mark(5, x - 0.6, y - 0.6, x + width + 0.6, y + length + 0.6, nets[1])
-        sheet.mark(6, x + 0.08, y + 0.08, x + width - 0.08, y + length - 0.08, nets[0])
-        self.nets = nets
-
-    def top_at(self, x, y, horizontal=False):
-        """TopMetal1 from the plate to a stack point outside it, then down to Metal2.
-
-        The stack stands clear of the Metal5 bottom plate, since TopVia1 needs a Metal5 island of its own.
-        """
-        net = self.nets[0]
-        sheet = self.sheet
-        inside_x = min(max(x, self.x + 1.0), self.x + self.width - 1.0)
-        inside_y = min(max(y, self.y + 1.0), self.y + self.length - 1.0)
-        sheet.rect(6, inside_x - 1.0, inside_y - 1.0, inside_x + 1.0, inside_y + 1.0, net)
-        if horizontal:
-            sheet.rect(6, min(inside_x, x) - 1.0, y - 1.0, max(inside_x, x) + 1.0, y + 1.0, net)
-            sheet.rect(6, inside_x - 1.0, min(inside_y, y) - 1.0, inside_x + 1.0, max(inside_y, y) + 1.0, net)
-        else:
-            sheet.rect(6, x - 1.0, min(inside_y, y) - 1.0, x + 1.0, max(inside_y, y) + 1.0, net)
-            sheet.rect(6, min(inside_x, x) - 1.0, inside_y - 1.0, max(inside_x, x) + 1.0, inside_y + 1.0, net)
-        sheet.stack(x, y, 2, 6, net)
-
-    def bottom_at(self, x, y, low=2):
-        self.sheet.stack(x, y, low, 5, self.nets[1])
+        sheet.mark(TOP1, x + 0.08, y + 0.08, x + width - 0.08, y + length - 0.08, nets[0])
 
 
-def ptap(sheet, x, y, up_to, net="vss"):
-    """Substrate tie with its Metal2 lead to a supply track."""
-    sheet.place("ptap1", {"w": "1u", "l": "1u"}, x - 0.5, y - 0.5)
-    sheet.mark(1, x - 0.42, y - 0.47, x + 0.42, y + 0.47, net)
-    sheet.stack(x, y, 1, 2, net)
-    sheet.vline(2, x, y, up_to, net)
-    sheet.stack(x, up_to, 2, 3, net)
+def ptap(sheet, x1, y1, x2, y2, net="vss"):
+    """Substrate tie over a box, with its Metal1 drawn whole."""
+    sheet.place("ptap1", {"w": f"{x2 - x1:g}u", "l": f"{y2 - y1:g}u"}, x1, y1)
+    sheet.rect(1, x1 + 0.08, y1 + 0.08, x2 - 0.08, y2 - 0.08, net)
 
 
 # --------------------------------------------------------------------------
-# Floorplan, in um, quadrant of P0 (upper right); the others are mirror images
+# Floorplan, in um. The quad sits about the origin; the AND gate of P0 is in
+# the upper right quadrant and the others are its mirror images.
 # --------------------------------------------------------------------------
 
-GATE_X, GATE_Y = 10.0, 34.0          # origin of the gate row
-RISERS = {"clk": 4.6, "clkb": 5.4, "dat": 6.2, "datb": 7.0, "vup": 7.8, "bsink": 8.6}
-RISER_FOOT = 0.8                     # risers start just above the first bar
-QUAD_X, QUAD_Y = 4.5, 11.3           # first emitter of the quad device
-STAR_X = 11.0                        # Metal2 from the quad emitters to the tail collector
-FEEDBACK_X = 18.1
-CLO_X, CLO_Y = 22.0, 8.6
-CBB_X, CBB_Y = 6.0, 60.0
-BB_X = 14.0                          # Metal4 from the collector to C_BB
-P_STACK_Y = 23.0
-VSS_Y, VCC_Y = GATE_Y + 17.5, GATE_Y + 19.5
-EAST = 88.5                          # supply straps joining upper and lower quadrants
-BAND_VCC, BAND_VSS = 7.2, -7.2
-CRF_X = -152.0
-PIN_X = 93.0                         # east edge, baseband pins
-PIN_Y = {"bip": 55.4, "bqp": 57.8, "bin": 57.8, "bqn": 55.4}
+QUAD_NX = size("mixer_path", "xq_switch", "Nx")
+TAIL_NX = size("mixer_tail", "xq_tail_right", "Nx")
+GATE_NX = size("and_gate", "xq_clock", "Nx")
+
+ROW = 11.5                           # emitter rows of the quad
+QUAD_X = 8.5                         # first emitter of the right-hand quad devices
+TAIL_X = 8.5                         # first emitter of the right-hand tail half
+TAIL_CROSS_Y = -2.7                  # Metal1 joining the halves' emitters under the spine
+TAIL_PLATE = (-3.8, 0.2)             # Metal3 of the tail's emitter
+LINK = (6.7, 9.1)                    # TopMetal1 star links beside the spine
+JUNCTION = 2.6                       # half height of the TopVia1 pad where a link meets a row
+FEEDBACK_DX = 13.8                   # R_FB from the quad's first emitter
+BASE_STACK_DX = (15.1, 17.0)         # base to C_LO bottom plate
+CLO_DX = 17.2                        # C_LO from the quad's first emitter
+COLLECTOR_STACK_DX = (10.45, 12.9)   # collector up to the bb lead
+PLATE_GAP = 1.55                     # collector and base plates start this far from the emitter's centre
+COLLECTOR_TOP = 3.8                  # collector plate, 2.25 um of Metal2 for the path's current
+BASE_STACK_Y = (-4.6, 2.6)           # base stack beside C_LO
+BASE_BOTTOM = -3.75                  # lower edge of the base plate
+
+GATE_Y = 33.0                        # emitters of the gate row
+DRIVER_X = 30.3                      # LO driver, over its C_LO
+# first emitter of each gate device; the clock pair sits nearest the spine, so
+# that the clock tracks stay short, and the driver over its C_LO
+GATE_X = {"xq_clock": 10.3, "xq_clock_bar": 20.3, "xq_data": 40.3, "xq_data_bar": 50.3, "xq_balance": 60.3,
+          "xq_tail": 70.3}
+GATE_ORDER = list(GATE_X)
+# channel under the gate row, offset from GATE_Y, with the clock pair 2 um off each other and the data
+INPUT_Y = {"sink_bias": -4.2, "upper_bias": -5.0, "data": -5.8, "data_bar": -6.6, "clock": -9.2, "clock_bar": -11.6}
+SHIELD_Y = (-7.8, -10.4)             # VSS between the data and the clock, and between the clock phases
+SHIELD_X = 7.2                       # inner end of the shields, outside the data lines
+INPUT_OF = {"xq_tail": "sink_bias", "xq_clock": "clock", "xq_clock_bar": "clock_bar", "xq_data": "data", "xq_data_bar": "data_bar",
+            "xq_balance": "upper_bias"}
+# channel above the gate row: offset of the lower edge, width
+TRACK_ORDER = ["tail_emitter", "tail", "upper", "balance", "nand", "and_output", "driver_collector", "out"]
+LOAD_Y = 20.0                        # lower heads of the loads
+P_WIRE = 3.0                         # TopMetal1 from the driver to C_LO
+VSS_RAIL = (GATE_Y + 33.0, GATE_Y + 36.0)
+VCC_RAIL = (GATE_Y + 38.0, GATE_Y + 41.0)
+CBB_Y = VCC_RAIL[1]
+EDGE = 100.0                         # baseband pins
+STRAPS = {"vcc": (101.0, 107.0), "vss": (109.0, 115.0)}
+RING = (39.0, 20.5)                  # ptap ring, outer half width and half height
+# Spine. Every gate needs both clock phases on tracks that run away from the
+# spine, so each phase has two bars in each half, one either side, 2 um apart.
+BARS = {("ck", True): (-3.6, 1.2), ("ckb", True): (-1.2, 3.6), ("ck", False): (-1.2, 3.6), ("ckb", False): (-3.6, 1.2)}
+ROOT_Y = {"ck": 0.8, "ckb": -0.8}
+STEM_X = {"ck": -2.4, "ckb": 2.4}
+DATA = {"s": 5.2, "sb": 6.0, "m": -6.0, "mb": -5.2}     # upper half; the lower half is its mirror image
+CROSS_Y = {"s": -3.0, "sb": -3.8, "m": 3.8, "mb": 3.0}
+SPINE_SHIELD_X = 4.4
+SOUTH = -(CBB_Y + 48.0)
+CRF_X = -(STRAPS["vss"][1] + 60.0)
+BAND_VSS = (2.5, 5.0)                # tail sink return, Metal3 and Metal4
+BAND_VCC = (-5.0, -3.5)
 
 
-def gate(sheet):
-    """AND gate with its driver, one row of HBTs between an upper and a lower track channel."""
-    x0, y0 = GATE_X, GATE_Y
-    up = {name: y0 + 4.6 + PITCH * index for index, name in
-          enumerate(["tail", "upper", "bal", "nand", "yand", "vdrv", "stail", "p"])}
-    down = {name: y0 - 4.2 - PITCH * index for index, name in
-            enumerate(["bsink", "clk", "clkb", "dat", "datb", "vup"])}
-    row = {}
-    for index, (name, nets) in enumerate([
-            ("qdrv", ("vdrv", "yand", "p")),
-            ("qtail", ("tail", "bsink", "stail")),
-            ("qlow", ("upper", "clk", "tail")),
-            ("qlowb", ("bal", "clkb", "tail")),
-            ("qdat", ("nand", "dat", "upper")),
-            ("qdatb", ("yand", "datb", "upper")),
-            ("qbal", ("yand", "vup", "bal"))]):
-        row[name] = Npn(sheet, x0 + 4 + 11 * index, y0, 2, nets)
+def track_width(net):
+    """Metal3 for the net's current, and no wider, since these are the gate's fast nodes."""
+    return max(0.6, round(BRANCH_MA[net] / DC_LIMIT[3] + 0.05, 1))
 
-    # collectors up, bases down
+
+def riser_width(net):
+    """Metal2 from a terminal to its track, wide enough for the cuts onto the track."""
+    return max(1.4, track_width(net))
+
+
+def track_offsets():
+    """Lower edge of each track above the gate row, 0.4 um apart."""
+    offsets, y = {}, 3.4
+    for net in TRACK_ORDER:
+        offsets[net] = y
+        y += track_width(net) + 0.4
+    return offsets
+
+
+# --------------------------------------------------------------------------
+# Quad path, drawn once for P0 and placed four times in one orientation
+# --------------------------------------------------------------------------
+
+
+def quad_path(layout):
+    """Quad device, R_FB, C_LO and their plates, with the emitter on the star plates; origin on the row."""
+    sheet = Sheet(layout, "quad_path")
+    quad = Npn(sheet, QUAD_X, 0.0, QUAD_NX, ("baseband", "base", "emitter"))
+    end = QUAD_X + FEEDBACK_DX
+
+    # Emitter to the star: Metal3 to Metal5 over the strip alone, so that the star
+    # keeps off the base and collector plates beside it, and TopMetal1 at the link.
+    via2 = quad.emitter_cuts()
+    plates = sheet.stack(quad.left, -0.785, quad.right, 0.77, 3, 5, "emitter", skip_low=False)
+    sheet.rect(4, LINK[0], -0.785, quad.left, 0.77, "emitter")
+    sheet.rect(5, LINK[0], -0.785, quad.left, 0.77, "emitter")
+    top = sheet.stack(LINK[0], -JUNCTION, LINK[1] + 1.6, JUNCTION, 5, TOP1, "emitter", skip_low=True)
+    for via, count in [(2, via2), (3, plates[3]), (4, plates[4]), (5, top[5])]:
+        LEDGER.cuts("emitter", "quad emitter", via, count, PATH_MA)
+    emitter_path = [(f"{VIA_NAMES[v]} x{n}", CUT_OHMS[v] / n) for v, n in
+                    [(5, top[5]), (4, plates[4]), (3, plates[3]), (2, via2)]]
+    emitter_path.append(("Metal4+Metal5 to the device", squares(5, quad.middle - LINK[1], 2 * 1.555) / 2))
+
+    # Collector and base leave on Metal2 alone along the device, so that no plate
+    # of theirs runs beside the emitter's Metal3; the collector's plate is tall
+    # enough for the path's current.
+    via1 = quad.collector_plate(top=PLATE_GAP + 1.2, plate_bottom=PLATE_GAP, plate_top=COLLECTOR_TOP, east=end + 1.05)
+    lead = sheet.stack(QUAD_X + COLLECTOR_STACK_DX[0], PLATE_GAP, QUAD_X + COLLECTOR_STACK_DX[1], COLLECTOR_TOP, 2, 4,
+                       "baseband", skip_low=True)
+    LEDGER.cuts("baseband", "quad collector", 1, via1, PATH_MA)
+    record("quad collector", "baseband", lead, PATH_MA)
+    LEDGER.wire("baseband", "quad collector plate", 2, COLLECTOR_TOP - PLATE_GAP, PATH_MA)
+
+    # base: Metal2 along the device, Metal2 and Metal3 from its end to the C_LO stack
+    via1 = quad.base_plate(bottom=-PLATE_GAP - 1.45, plate_bottom=BASE_BOTTOM, plate_top=-PLATE_GAP,
+                           east=QUAD_X + BASE_STACK_DX[1])
+    sheet.rect(3, quad.right + 0.3, BASE_BOTTOM, QUAD_X + BASE_STACK_DX[1], -PLATE_GAP, "base")
+    sheet.cuts(2, quad.right + 0.35, BASE_BOTTOM + 0.05, QUAD_X + BASE_STACK_DX[0] - 0.3, -PLATE_GAP - 0.05)
+    stack = sheet.stack(QUAD_X + BASE_STACK_DX[0], BASE_STACK_Y[0], QUAD_X + BASE_STACK_DX[1], BASE_STACK_Y[1], 2, 5,
+                        "base")
+    plate = -PLATE_GAP - BASE_BOTTOM
+    base_path = [("Via1 x%d" % via1, CUT_OHMS[1] / via1),
+                 ("Metal2 along the device", squares(2, quad.right - quad.left, plate) / 3),
+                 ("Metal2+Metal3 to the stack", squares(2, BASE_STACK_DX[0] + QUAD_X - quad.right, 2 * plate))]
+    base_path += [(f"{VIA_NAMES[v]} x{n}", CUT_OHMS[v] / n) for v, n in stack.items()]
+
+    # feedback resistor between the plates
+    feedback = Resistor(sheet, end, -1.85, size("mixer_feedback", "xr_feedback", "w"),
+                        size("mixer_feedback", "xr_feedback", "l"), ("base", "baseband"))
+    feedback.head(0)
+    feedback.head(1)
+
+    # C_LO
+    width = size("mixer_path", "xc_lo", "w")
+    Mim(sheet, QUAD_X + CLO_DX, -width / 2, width, size("mixer_path", "xc_lo", "l"), ("lo", "base"))
+    return sheet, emitter_path, base_path
+
+
+# --------------------------------------------------------------------------
+# AND gate and driver of P0, mirrored into the other quadrants
+# --------------------------------------------------------------------------
+
+
+def gate(layout):
+    sheet = Sheet(layout, "gate")
+    y0 = GATE_Y
+    nets = {"xq_driver": ("driver_collector", "and_output", "out"), "xq_tail": ("tail", "sink_bias", "tail_emitter"),
+            "xq_clock": ("upper", "clock", "tail"), "xq_clock_bar": ("balance", "clock_bar", "tail"),
+            "xq_data": ("nand", "data", "upper"), "xq_data_bar": ("and_output", "data_bar", "upper"),
+            "xq_balance": ("and_output", "upper_bias", "balance")}
+    fingers = {name: int(size("and_gate", name, "Nx")) for name in nets}
+    row = {"xq_driver": Npn(sheet, DRIVER_X, y0, fingers["xq_driver"], nets["xq_driver"])}
+    for name in GATE_ORDER:
+        row[name] = Npn(sheet, GATE_X[name], y0, fingers[name], nets[name])
+    tracks = {net: (y0 + bottom, y0 + bottom + track_width(net)) for net, bottom in track_offsets().items()}
+    reach = defaultdict(list)
+
+    def riser(net, x1, x2, y_from, current, where):
+        y1, y2 = tracks[net]
+        sheet.rect(2, x1, y_from, x2, y2, net)
+        found = sheet.cuts(2, x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
+        LEDGER.wire(net, where + " riser", 2, x2 - x1, current)
+        LEDGER.cuts(net, where + " to track", 2, found, current)
+        reach[net] += [x1, x2]
+
+    # collectors and emitters up to their tracks
+    emitter_cuts = {}
     for name, device in row.items():
-        if name != "qdrv":
-            device.collector(0.9, up[device.nets[0]])
-            device.base(0.9, down[device.nets[1]])
-    row["qdrv"].collector(0.9, up["vdrv"])
+        collector, _, emitter = device.nets
+        current = {"driver_collector": DRIVER_MA}.get(collector, BRANCH_MA[collector])
+        width = riser_width(collector)
+        cuts = device.collector_plate()
+        LEDGER.cuts(collector, name + " collector", 1, cuts, current)
+        middle = device.middle
+        riser(collector, middle - width / 2, middle + width / 2, y0 + 1.01, current, name + " collector")
+        current = BRANCH_MA[emitter]
+        width = riser_width(emitter)
+        east = device.right + 0.3 + width
+        cuts = emitter_cuts[name] = device.emitter_cuts(east=east)
+        sheet.rect(3, device.left, y0 - 0.785, east, y0 + 0.77, emitter)
+        LEDGER.cuts(emitter, name + " emitter", 2, cuts, current)
+        LEDGER.wires(emitter, name + " emitter strip", [2, 3], 1.555, current)
+        riser(emitter, device.right + 0.3, east, y0 - 0.785, current, name + " emitter")
 
-    # driver base from the yand track, beside the device
-    drv = row["qdrv"]
-    sheet.rect(1, drv.x - 1.7, drv.base_y - 0.12, drv.x - 0.9, drv.base_y + 0.12, "yand")
-    sheet.stack(drv.x - 1.5, drv.base_y, 1, 2, "yand", flat_m2=True)
-    sheet.vline(2, drv.x - 1.5, drv.base_y, up["yand"], "yand")
-    sheet.stack(drv.x - 1.5, up["yand"], 2, 3, "yand")
+    # bases down to the input channel; the driver's base up to yand beside it
+    for name in GATE_ORDER:
+        device = row[name]
+        net = INPUT_OF[name]
+        x = device.middle
+        device.base_tap(x)
+        sheet.vline(2, x, y0 - 1.5, y0 + INPUT_Y[net], net)
+        sheet.pad(x, y0 + INPUT_Y[net], 2, 3, net)
+    driver = row["xq_driver"]
+    x = driver.left - 0.9
+    sheet.rect(1, x - 0.2, y0 - 1.26, driver.x - 0.5, y0 - 1.02, "and_output")
+    sheet.cuts(1, x - 0.15, y0 - 1.235, x + 0.15, y0 - 1.045)
+    sheet.rect(2, x - 0.2, y0 - 1.285, x + 0.2, tracks["and_output"][1], "and_output")
+    sheet.cuts(2, x - 0.15, tracks["and_output"][0] + 0.05, x + 0.15, tracks["and_output"][1] - 0.05)
+    reach["and_output"] += [x - 0.2, x + 0.2]
 
-    # emitters
-    row["qtail"].emitter(up["stail"])
-    row["qlow"].emitter(up["tail"])
-    row["qlowb"].emitter(up["tail"])
-    row["qdat"].emitter(up["upper"])
-    row["qdatb"].emitter(up["upper"])
-    row["qbal"].emitter(up["bal"])
-    drv.emitter(up["p"])
+    # P stack from the driver's emitter to TopMetal1, and the P wire down to C_LO
+    left, right = driver.left, driver.right + 0.3 + 2.2
+    p_stack = sheet.stack(left, y0 - 2.6, right, y0 + 0.77, 3, TOP1, "out")
+    x1 = QUAD_X + CLO_DX + size("mixer_path", "xc_lo", "w") / 2 - P_WIRE / 2
+    wire_bottom = ROW + size("mixer_path", "xc_lo", "l") / 2 - 0.75
+    sheet.rect(TOP1, x1, wire_bottom, x1 + P_WIRE, y0, "out")
+    p_path = [("Via2 on the emitter x%d" % emitter_cuts["xq_driver"], CUT_OHMS[2] / emitter_cuts["xq_driver"])]
+    p_path += [(f"{VIA_NAMES[v]} x{n}", CUT_OHMS[v] / n) for v, n in p_stack.items()]
+    p_path.append(("TopMetal1 to C_LO", squares(TOP1, y0 - 2.6 - wire_bottom, P_WIRE)))
 
-    # loads and sinks
-    bottom = y0 + 11.0
-    loads = [Resistor(sheet, x0 + 0.5, bottom, 4, 0.66, ("vdrv", "vcc")),      # rcol
-             Resistor(sheet, x0 + 8.0, bottom, 2, 4.4, ("p", "vss")),        # rdrv
-             Resistor(sheet, x0 + 16.0, bottom, 2, 1.28, ("stail", "vss")),    # rtail
-             Resistor(sheet, x0 + 44.0, bottom, 2, 1.06, ("nand", "vcc")),     # rnand
-             Resistor(sheet, x0 + 55.0, bottom, 2, 1.06, ("yand", "vcc"))]     # ryand
-    for load in loads:
-        load.lead(0, up[load.ends[0][2]])
-        load.lead(1, VSS_Y if load.ends[1][2] == "vss" else VCC_Y)
+    # loads above the tracks, each with its riser down to its track and up to its rail
+    loads = [("xr_collector", ("driver_collector", "vcc"), driver.left - 5.6),
+             ("xr_driver", ("out", "vss"), driver.right + 0.3),
+             ("xr_tail", ("tail_emitter", "vss"), row["xq_tail"].right + 0.3 - 1.0),
+             ("xr_nand", ("nand", "vcc"), row["xq_data"].right + 1.0),
+             ("xr_and", ("and_output", "vcc"), row["xq_data_bar"].right + 1.0)]
+    for name, (net, supply), x in loads:
+        width, length = size("and_gate", name, "w"), size("and_gate", name, "l")
+        load = Resistor(sheet, x, y0 + LOAD_Y, width, length, (net, supply))
+        current = BRANCH_MA[net]
+        count, box = load.head(0, reach=tracks[net][0])
+        LEDGER.cuts(net, name + " head", 1, count, current)
+        risers = reach[net]
+        shared = any(x1 < box.right and x2 > box.left for x1, x2 in zip(risers[::2], risers[1::2]))
+        if not shared:
+            # a device riser of the same net under the load already carries its cuts
+            found = sheet.cuts(2, box.left + 0.05, tracks[net][0] + 0.05, box.right - 0.05, tracks[net][1] - 0.05)
+            LEDGER.cuts(net, name + " to track", 2, found, current)
+        reach[net] += [box.left, box.right]
+        count, box = load.head(1)
+        LEDGER.cuts(supply, name + " head", 1, count, current)
+        rail = VSS_RAIL if supply == "vss" else VCC_RAIL
+        sheet.rect(2, box.left, box.top, box.right, rail[0] + 0.5, supply)
+        LEDGER.wire(supply, name + " riser", 2, box.right - box.left, current)
+        found = sheet.stack(box.left, rail[0], box.right, rail[1], 2, TOP1, supply)
+        record(name + " to rail", supply, found, current)
 
     # tracks
-    members = defaultdict(list)
-    for shape_metal, box, net in sheet.shapes:
-        if shape_metal == 2:
-            members[net].append(box.center().x)
-    for net, y in up.items():
-        sheet.hline(3, y, min(members[net]), max(members[net]), net)
-    for net, y in down.items():
-        device = next(d for d in row.values() if d.nets[1] == net)
-        sheet.hline(3, y, RISERS[net], device.x + 0.9, net)
+    for net, (y1, y2) in tracks.items():
+        xs = reach[net]
+        sheet.rect(3, min(xs), y1, max(xs), y2, net)
+        LEDGER.wire(net, "gate track", 3, y2 - y1, BRANCH_MA[net])
 
-    # substrate ties
-    for x in [x0 + 4.0, x0 + 12.5, x0 + 25.0, x0 + 35.0, x0 + 51.0, x0 + 66.0, x0 + 75.0]:
-        ptap(sheet, x, y0 + 13.5, VSS_Y)
-
-    # supplies
-    sheet.hline(3, VSS_Y, 0.0, EAST + 0.5, "vss", width=1.0)
-    sheet.hline(3, VCC_Y, 0.0, EAST + 2.0, "vcc", width=1.0)
-
-    # risers from the bars to the input tracks
-    for net, x in RISERS.items():
-        sheet.vline(4, x, RISER_FOOT, down[net], net)
-        sheet.stack(x, down[net], 3, 4, net)
-    return drv
-
-
-def path(sheet, driver):
-    """Quad device, feedback resistor, C_LO, R_BB and C_BB of one phase."""
-    quad = Npn(sheet, QUAD_X, QUAD_Y, 6, ("bb", "base", "emit"))
-
-    # emitter strip joined to its mirror image, and the star down to the tail collector
-    sheet.rect(2, 0.0, QUAD_Y - 0.785, QUAD_X, QUAD_Y + 0.77, "emit")
-    sheet.vline(2, STAR_X, 0.0, QUAD_Y, "emit")
-
-    # base to C_LO and R_FB
-    sheet.rect(1, quad.right, quad.base_y - 0.12, CLO_X + 0.1, quad.base_y + 0.12, "base")
-    feedback = Resistor(sheet, FEEDBACK_X, quad.base_y + 0.28, 1, 3.62, ("base", "bb"))
-    c_lo = Mim(sheet, CLO_X, CLO_Y, 11.5, 11.5, ("p", "base"))
-    c_lo.bottom_at(CLO_X - 0.1, quad.base_y, low=1)
-
-    # collector to R_FB and up to C_BB
-    top_x, top_y, _ = feedback.ends[1]
-    sheet.stack(BB_X, quad.y + 1.24, 1, 2, "bb", flat_m2=True)
-    sheet.vline(2, BB_X, quad.y + 1.24, top_y, "bb")
-    sheet.hline(2, top_y, BB_X, top_x, "bb")
-    sheet.stack(top_x, top_y, 1, 2, "bb")
-    sheet.stack(BB_X, top_y, 2, 4, "bb")
-
-    # P wire, driver emitter to the C_LO top plate
-    sheet.vline(2, driver.emitter_x, driver.y, P_STACK_Y, "p")
-    c_lo.top_at(driver.emitter_x, P_STACK_Y, horizontal=True)
-
-    # baseband load at the edge
-    c_bb = Mim(sheet, CBB_X, CBB_Y, 42, 42, ("vcc", "bb"))
-    sheet.vline(4, BB_X, top_y, CBB_Y + 1.0, "bb")
-    c_bb.bottom_at(BB_X, CBB_Y + 1.0, low=4)
-    c_bb.top_at(EAST - 36.0, VCC_Y)
-    r_bb = Resistor(sheet, 8.0, VCC_Y + 1.6, 2, 2.2, ("vcc", "bb"))
-    x, y, _ = r_bb.ends[0]
-    sheet.stack(x, y, 1, 2, "vcc")
-    sheet.vline(2, x, y, VCC_Y, "vcc")
-    sheet.stack(x, VCC_Y, 2, 3, "vcc")
-    x, y, _ = r_bb.ends[1]
-    sheet.stack(x, y, 1, 4, "bb")
-    sheet.hline(4, y, x, BB_X, "bb")
-
-
-def quadrant(layout):
-    sheet = Sheet(layout, "core_quadrant")
-    driver = gate(sheet)
-    path(sheet, driver)
-    return sheet
+    # substrate ties under the VSS rail
+    for x in [DRIVER_X + 0.7, DRIVER_X + 19.7, DRIVER_X + 29.7, DRIVER_X + 64.7]:
+        ptap(sheet, x - 1.0, VSS_RAIL[0] + 0.5, x + 1.0, VSS_RAIL[0] + 2.5)
+        sheet.stack(x - 0.92, VSS_RAIL[0] + 0.58, x + 0.92, VSS_RAIL[0] + 2.42, 1, 2, "vss", skip_low=True)
+        sheet.stack(x - 1.0, VSS_RAIL[0], x + 1.0, VSS_RAIL[1], 2, TOP1, "vss")
+    return sheet, p_path
 
 
 # --------------------------------------------------------------------------
-# Top cell
+# Quad, star and tail at the centre
 # --------------------------------------------------------------------------
 
-# phase: placement, baseband port, gate inputs clk clkb dat datb
-PHASES = {
-    "p0":   (db.DCplxTrans(1, 0, False, 0, 0),   "bip", ("ck", "ckb", "sb", "s")),
-    "p90":  (db.DCplxTrans(1, 180, True, 0, 0),  "bqp", ("ckb", "ck", "m", "mb")),
-    "p180": (db.DCplxTrans(1, 180, False, 0, 0), "bin", ("ck", "ckb", "s", "sb")),
-    "p270": (db.DCplxTrans(1, 0, True, 0, 0),    "bqn", ("ckb", "ck", "mb", "m")),
+PLACES = {  # phase: quad path placement, gate placement, baseband port, gate inputs clk clkb dat datb
+    "p0":   (db.DCplxTrans(1, 0, False, 0, ROW), db.DCplxTrans(1, 0, False, 0, 0), "bip", ("ck", "ckb", "sb", "s")),
+    "p90":  (db.DCplxTrans(1, 180, True, 0, ROW), db.DCplxTrans(1, 180, True, 0, 0), "bqp", ("ckb", "ck", "m", "mb")),
+    "p180": (db.DCplxTrans(1, 180, True, 0, -ROW), db.DCplxTrans(1, 180, False, 0, 0), "bin", ("ck", "ckb", "s", "sb")),
+    "p270": (db.DCplxTrans(1, 0, False, 0, -ROW), db.DCplxTrans(1, 0, True, 0, 0), "bqn", ("ckb", "ck", "mb", "m")),
 }
-SHARED = {"vcc", "vss", "emit", "vup", "bsink"}
-# The data pairs keep 2 um from the clock pair, so that S and SB (M and MB) couple alike.
-STEMS = {"mb": -3.6, "m": -2.8, "ckb": -0.4, "ck": 0.4, "s": 2.8, "sb": 3.6}
-BARS = {"ck": 0.8, "ckb": 1.6, "s": 2.4, "sb": 3.2, "m": 4.0, "mb": 4.8}
-SOUTH = -104.0
+SHARED = {"vcc", "vss", "emitter", "upper_bias", "sink_bias"}
 
 
 def renamer(phase, port, inputs):
-    mapping = dict(zip(["clk", "clkb", "dat", "datb"], inputs), bb=port, p=phase)
+    mapping = dict(zip(["clock", "clock_bar", "data", "data_bar"], inputs), out=phase)
 
     def rename(net):
         if net in SHARED:
@@ -383,153 +647,436 @@ def renamer(phase, port, inputs):
     return rename
 
 
-def clock_tree(sheet):
-    """CK, CKB, M, MB, S and SB up the spine from the south edge, and an H of bars to the four gates."""
-    for net, x in STEMS.items():
-        sheet.vline(4, x, SOUTH, BARS[net], net)
-        sheet.label(4, x, SOUTH + 0.5, net)
-    columns = defaultdict(lambda: defaultdict(list))
-    for phase, (trans, _, inputs) in PHASES.items():
-        for role, net in zip(["clk", "clkb", "dat", "datb"], inputs):
-            point = trans * db.DPoint(RISERS[role], RISER_FOOT)
-            side = "upper" if point.y > 0 else "lower"
-            columns[side][net].append(point.x)
-    for side, sign in [("upper", 1), ("lower", -1)]:
-        for net, xs in columns[side].items():
-            y = sign * BARS[net]
-            sheet.hline(3, y, min(xs + [STEMS[net]]), max(xs + [STEMS[net]]), net)
-            for x in xs + [STEMS[net]]:
-                sheet.stack(x, y, 3, 4, net)
+def tail_half(sheet, side):
+    """One half of the tail sink under its half of the star, with its degeneration resistor outside it."""
+    sign = 1 if side == "right" else -1
+    span = 1.85 * (TAIL_NX - 1)
+    first = TAIL_X if sign > 0 else -TAIL_X - span
+    emitter = "tail_emitter"
+    tail = Npn(sheet, first, 0.0, TAIL_NX, ("emitter", "tail_base", emitter))
+    outer = tail.right if sign > 0 else tail.left
 
-    # bias bars, one for both halves
-    for net, y in [("vup", 5.6), ("bsink", 6.4)]:
-        for x in [-RISERS[net], RISERS[net]]:
-            sheet.vline(4, x, -RISER_FOOT, y, net)
-            sheet.stack(x, y, 3, 4, net)
+    # collector up to the TopMetal1 star
+    via1 = tail.collector_plate(top=PLATE_GAP + 1.2, plate_bottom=PLATE_GAP, plate_top=3.4)
+    found = sheet.stack(tail.left, PLATE_GAP, tail.right, 3.4, 2, 5, "emitter", skip_low=True)
+    link = (LINK[0], LINK[1]) if sign > 0 else (-LINK[1], -LINK[0])
+    inner_x = link[0] if sign > 0 else link[1]
+    top = sheet.stack(min(inner_x, tail.left), 0.6, max(inner_x, tail.right), 3.8, 5, TOP1, "emitter", skip_low=True)
+    sheet.rect(5, tail.left, PLATE_GAP, tail.right, 3.4, "emitter")
+    if side == "right":
+        LEDGER.cuts("emitter", "tail half collector", 1, via1, HALF_MA)
+        record("tail half collector", "emitter", found, HALF_MA)
+        record("tail half collector", "emitter", top, HALF_MA)
+
+    # Emitter out to the resistor on Metal3, kept 1.2 um under the collector's
+    # plates so that the star does not couple to it.
+    via2 = tail.emitter_cuts(top=TAIL_PLATE[1])
+    width = size("mixer_tail", f"xr_tail_{side}", "w")
+    length = size("mixer_tail", f"xr_tail_{side}", "l")
+    resistor_x = outer + 4.0 if sign > 0 else outer - 4.0 - width
+    sheet.rect(3, min(tail.left, resistor_x), TAIL_PLATE[0], max(tail.right, resistor_x + width), TAIL_PLATE[1],
+               emitter)
+    resistor = Resistor(sheet, resistor_x, -2.45, width, length, (emitter, "vss"))
+    count, box = resistor.head(0)
+    found = sheet.cuts(2, box.left + 0.05, box.bottom, box.right - 0.05, box.top)
+    if side == "right":
+        LEDGER.cuts(emitter, "tail half emitter", 2, via2, HALF_MA)
+        LEDGER.wire(emitter, "tail emitter plate", 3, TAIL_PLATE[1] - TAIL_PLATE[0], HALF_MA)
+        LEDGER.cuts(emitter, "tail resistor head", 1, count, HALF_MA)
+        LEDGER.cuts(emitter, "tail resistor head", 2, found, HALF_MA)
+
+    # return to the band's VSS, Metal3 and Metal4 together
+    count, box = resistor.head(1, reach=BAND_VSS[1])
+    found = sheet.stack(box.left, BAND_VSS[0], box.right, BAND_VSS[1], 2, 4, "vss")
+    far = STRAPS["vss"][1] if sign > 0 else -STRAPS["vss"][1]
+    sheet.rect(3, box.left if sign > 0 else box.right, BAND_VSS[0], far, BAND_VSS[1], "vss")
+    sheet.rect(4, box.left if sign > 0 else box.right, BAND_VSS[0], far, BAND_VSS[1], "vss")
+    if side == "right":
+        LEDGER.cuts("vss", "tail resistor head", 1, count, HALF_MA)
+        record("tail resistor to band", "vss", found, HALF_MA)
+        LEDGER.wires("vss", "band return", [3, 4], BAND_VSS[1] - BAND_VSS[0], HALF_MA + 2 * BIAS_MA)
+
+    # base from btail on Metal1
+    sheet.rect(1, tail.x - 0.975, -1.9, tail.x + span + 0.975, -1.02, "tail_base")
+    return tail
 
 
-def baseband_pins(sheet):
-    """Metal5 from each collector line to the east edge, where the baseband amplifiers sit."""
-    for phase, (trans, port, _) in PHASES.items():
-        start = trans * db.DPoint(BB_X, PIN_Y[port])
-        sheet.stack(start.x, start.y, 4, 5, port)
-        sheet.hline(5, start.y, start.x, PIN_X, port, width=0.6)
-        sheet.label(5, PIN_X - 0.3, start.y, port)
+def centre(top, path):
+    """Four quad paths in one orientation, the star links and bridge, and the two tail halves."""
+    for phase, (trans, _, port, _) in PLACES.items():
+        top.child(path, trans, lambda net, port=port, phase=phase: {"baseband": port, "lo": phase}.get(net, net))
+
+    # star links beside the spine, the bridge across it, and the RF feed from the west
+    for x1, x2 in [LINK, (-LINK[1], -LINK[0])]:
+        top.rect(TOP1, x1, -ROW - 2.6, x2, ROW + 2.6, "emitter")
+    top.rect(TOP1, -LINK[1], -1.8, LINK[1], 1.8, "emitter")
+    LEDGER.wire("emitter", "star link", TOP1, LINK[1] - LINK[0], TAIL_MA / 2)
+    LEDGER.wire("emitter", "star bridge", TOP1, 3.6, TAIL_MA / 2)
+    feed = (-3.5, 3.5)
+    top.rect(TOP1, CRF_X + 56.0 - 1.0, feed[0], -LINK[0], feed[1], "emitter")
+
+    # tail halves and their base bias across the spine on Metal1
+    for side in ["right", "left"]:
+        tail_half(top, side)
+    top.rect(1, -TAIL_X, -1.9, TAIL_X, -1.5, "tail_base")
+    # the halves' emitters joined under the spine, so that they act as one sink
+    top.hline(1, TAIL_CROSS_Y, -TAIL_X + 0.4, TAIL_X - 0.4, "tail_emitter")
+    for x in [-TAIL_X + 0.4, TAIL_X - 0.4]:
+        top.stack(x - 0.3, TAIL_CROSS_Y - 0.3, x + 0.3, TAIL_CROSS_Y + 0.3, 1, 3, "tail_emitter")
+    LEDGER.wire("emitter", "tail half TopMetal1 plate", TOP1, 3.2, HALF_MA)
+
+    # signal paths: the feed and link, then each phase's own emitter path
+    feed_length = -LINK[1] - (CRF_X + 56.0)
+    common = [("TopMetal1 feed", squares(TOP1, feed_length, feed[1] - feed[0])),
+              ("TopMetal1 link to the row", squares(TOP1, ROW, LINK[1] - LINK[0]))]
+    bridge = ("TopMetal1 bridge", squares(TOP1, 2 * LINK[1], 3.6))
+    return common, bridge
 
 
-def band(sheet):
-    """Tail sink under the emitter star, with the tail bias to the west and the retimer bias to the east."""
-    tail = Npn(sheet, -8.325, 0.0, 10, ("emit", "btail", "etail"))
+def spine(top):
+    """CK, CKB, M, MB, S and SB up the centre from the south edge.
 
-    # collector to the star on both sides
-    sheet.rect(1, -11.3, 1.02, 11.3, 1.46, "emit")
-    for x in [-STAR_X, STAR_X]:
-        sheet.stack(x, 1.24, 1, 2, "emit")
+    The clock pair rises on Metal5 to a root line at the centre, and splits there
+    into bars up (Metal4) and down (Metal2), so that the four gates see the same
+    length. The lower gates take their data from the other side of the spine to
+    the upper ones, so the data lines change side in the middle.
+    """
+    for net, x in STEM_X.items():
+        top.label(5, x, SOUTH + 0.5, net)
+        top.vline(5, x, SOUTH, ROOT_Y[net], net)
+        top.hline(3, ROOT_Y[net], -3.6, 3.6, net)
+        top.pad(x, ROOT_Y[net], 3, 5, net)
+    # VSS shields between the clock bars and the data lines, from the ptap ring
+    # to the centre: Metal4 beside the upper bars, Metal2 beside the lower ones
+    for sign in [1, -1]:
+        for x in [-SPINE_SHIELD_X, SPINE_SHIELD_X]:
+            metal = 4 if sign > 0 else 2
+            top.vline(metal, x, sign * 1.6, sign * (RING[1] - 0.5), "vss")
+            top.stack(x - 0.3, sign * (RING[1] - 0.5) - 0.3, x + 0.3, sign * (RING[1] - 0.5) + 0.3, 1, metal,
+                      "vss", skip_low=True)
+    for net, x in DATA.items():
+        top.label(2, -x, SOUTH + 0.5, net)
+        top.vline(2, -x, SOUTH, CROSS_Y[net], net)
+        top.hline(3, CROSS_Y[net], -x, x, net)
+        top.pad(-x, CROSS_Y[net], 2, 3, net)
+        top.pad(x, CROSS_Y[net], 3, 4, net)
 
-    # emitter out between the bars to the tail resistor
-    sheet.rect(1, -13.0, -0.25, -8.0, 0.25, "etail")
-    sheet.stack(-12.5, 0.0, 1, 2, "etail")
-    r_tail = Resistor(sheet, -23.0, -5.8, 10, 2.6, ("vss", "etail"))
-    x, y, _ = r_tail.ends[1]
-    sheet.vline(2, -12.5, 0.0, y, "etail")
-    sheet.hline(2, y, -12.5, -13.5, "etail")
-    sheet.stack(-13.5, y, 1, 2, "etail")
-    r_tail.lead(0, BAND_VSS)
 
-    # tail bias, west
-    sheet.rect(1, -35.6, -1.26, tail.x - 0.9, -1.02, "btail")
-    r_bias = Resistor(sheet, -36.0, -1.64, 1, 10, ("btail", "bref"), turn=90)
-    ref = Npn(sheet, -54.0, 0.0, 1, ("bref", "bref", "eref"))
-    sheet.rect(1, -53.1, -1.26, -46.2, -1.02, "bref")
-    sheet.rect(1, -52.6, -1.26, -52.3, 2.65, "bref")
-    sheet.rect(1, -53.1, 1.01, -52.3, 1.25, "bref")
-    r_ref = Resistor(sheet, -38.0, 2.0, 1, 10, ("vcc", "bref"), turn=90)
-    sheet.rect(1, -52.6, 2.35, -48.2, 2.65, "bref")
-    r_ref.lead(0, BAND_VCC)
-    r_eref = Resistor(sheet, -43.0, -5.5, 1, 6.6, ("vss", "eref"), turn=90)
-    x, y, _ = r_eref.ends[1]
-    ref.emitter()
-    sheet.vline(2, ref.emitter_x, 0.0, y, "eref")
-    sheet.hline(2, y, ref.emitter_x, x, "eref")
-    sheet.stack(x, y, 1, 2, "eref")
-    r_eref.lead(0, BAND_VSS)
-    c_bias = Mim(sheet, -82.0, -22.5, 20, 20, ("btail", "vss"))
-    c_bias.top_at(-30.0, -1.14, horizontal=True)
-    sheet.stack(-30.0, -1.14, 1, 2, "btail")
-    c_bias.bottom_at(-70.0, BAND_VSS, low=3)
+def channels(top):
+    """Each gate's inputs from the spine, the clock legs made equal, and the bias from the east edge."""
+    ends = defaultdict(list)
+    legs = {}
+    for phase, (_, trans, _, inputs) in PLACES.items():
+        roles = dict(zip(["clock", "clock_bar", "data", "data_bar"], inputs))
+        feet = {}
+        for name in GATE_ORDER:
+            device_x = GATE_X[name] + 1.85 * (size("and_gate", name, "Nx") - 1) / 2
+            role = INPUT_OF[name]
+            feet[role] = trans * db.DPoint(device_x, GATE_Y + INPUT_Y[role])
+        for role in ["clock", "clock_bar", "data", "data_bar"]:
+            net, point = roles[role], feet[role]
+            upper = point.y > 0
+            if net in STEM_X:
+                start = BARS[(net, upper)][1 if point.x > 0 else 0]
+            else:
+                start = DATA[net] if upper else -DATA[net]
+            riser = abs(INPUT_Y[role]) - 1.5
+            legs[(phase, role)] = (abs(point.x - start) + riser, start, point, net)
+            ends[(net, start, upper)].append(point.y)
+        for role in ["upper_bias", "sink_bias"]:
+            ends[role].append(feet[role].y)
+            top.hline(3, feet[role].y, feet[role].x, BUS[role], role)
 
-    # retimer bias, east
-    r_upper = Resistor(sheet, 73.0, -5.5, 1, 32.8, ("vup", "vss"), turn=90)
-    r_upper.lead(1, BAND_VSS)
-    r_upper.lead(0, 5.6)
-    r_sink = Resistor(sheet, 68.0, -3.5, 1, 27.4, ("bsink", "vcc"), turn=90)
-    r_sink.lead(1, BAND_VCC)
-    r_sink.lead(0, 6.4)
-    r_sref = Resistor(sheet, 74.0, -1.5, 1, 10, ("sref", "vss"), turn=90)
-    r_sref.lead(1, BAND_VSS)
-    r_top = Resistor(sheet, 62.0, 1.0, 1, 1.28, ("vcc", "vup"), turn=90)
-    r_top.lead(0, BAND_VCC)
-    r_top.lead(1, 5.6)
-    sink = Npn(sheet, 80.0, 0.0, 1, ("bsink", "bsink", "sref"))
-    sheet.rect(1, 78.5, -1.26, 79.1, -1.02, "bsink")
-    sheet.rect(1, 78.5, -1.26, 78.8, 2.6, "bsink")
-    sheet.rect(1, 78.5, 1.01, 79.1, 1.25, "bsink")
-    sheet.stack(78.65, 2.4, 1, 2, "bsink")
-    sheet.vline(2, 78.65, 2.4, 6.4, "bsink")
-    sheet.stack(78.65, 6.4, 2, 3, "bsink")
-    sheet.rect(2, 78.0 - 0.15, -0.3, sink.x - 0.9, 0.3, "sref")
-    sheet.vline(2, 78.0, 0.0, -1.0, "sref")
-    x, y, _ = r_sref.ends[0]
-    sheet.hline(2, -1.0, x, 78.0, "sref")
-    sheet.stack(x, y, 1, 2, "sref")
-    c_up = Mim(sheet, 38.0, -6.9, 12, 12, ("vup", "vss"))
-    c_up.top_at(44.0, 8.8)
-    sheet.vline(2, 44.0, 8.8, 5.6, "vup")
-    sheet.stack(44.0, 5.6, 2, 3, "vup")
-    c_up.bottom_at(44.0, BAND_VSS, low=3)
-    c_sink = Mim(sheet, 54.0, -6.9, 12, 12, ("bsink", "vss"))
-    c_sink.top_at(58.0, 8.8)
-    sheet.vline(2, 58.0, 8.8, 6.4, "bsink")
-    sheet.stack(58.0, 6.4, 2, 3, "bsink")
-    c_sink.bottom_at(58.0, BAND_VSS, low=3)
-    sheet.hline(3, 5.6, -RISERS["vup"], 73.28, "vup")
-    sheet.hline(3, 6.4, -RISERS["bsink"], 78.65, "bsink")
+    for phase, (_, trans, _, _) in PLACES.items():
+        clock = max(legs[(phase, "clock")][0], legs[(phase, "clock_bar")][0])
+        far = 0.0
+        for role in ["clock", "clock_bar", "data", "data_bar"]:
+            length, start, point, net = legs[(phase, role)]
+            sign = 1 if point.x > start else -1
+            stub = clock - length if role in ("clock", "clock_bar") else 0.0
+            top.hline(3, point.y, start, point.x + sign * stub, net)
+            low = 3 if point.y > 0 else 2
+            top.pad(start, point.y, low, low + 1, net)
+            if role in ("clock", "clock_bar"):
+                far = max(far, abs(point.x) + stub + 1.0)
 
-    # substrate ties
-    for x in [-60.0, -28.0, 16.0, 30.0]:
-        ptap(sheet, x, -5.0, BAND_VSS)
+        # shields, tied to the substrate at both ends
+        for offset in SHIELD_Y:
+            y = (trans * db.DPoint(0.0, GATE_Y + offset)).y
+            side = 1 if (trans * db.DPoint(1.0, GATE_Y)).x > 0 else -1
+            top.hline(3, y, side * SHIELD_X, side * far, "vss")
+            for x in [side * SHIELD_X, side * far]:
+                ptap(top, x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+                top.stack(x - 0.42, y - 0.42, x + 0.42, y + 0.42, 1, 3, "vss", skip_low=True)
 
-    # rails and straps
-    sheet.hline(3, BAND_VCC, -EAST - 1.5, EAST + 1.5, "vcc", width=0.6)
-    sheet.hline(3, BAND_VSS, -EAST, EAST, "vss", width=0.6)
-    for side in [-1, 1]:
-        x_vss, x_vcc = side * EAST, side * (EAST + 1.5)
-        sheet.vline(4, x_vss, -VSS_Y, VSS_Y, "vss", width=1.0)
-        sheet.vline(4, x_vcc, -VCC_Y, VCC_Y, "vcc", width=1.0)
-        for y in [-VSS_Y, BAND_VSS, VSS_Y]:
-            sheet.stack(x_vss, y, 3, 4, "vss")
-        for y in [-VCC_Y, BAND_VCC, VCC_Y]:
-            sheet.stack(x_vcc, y, 3, 4, "vcc")
-    sheet.label(4, EAST, 0.0, "vss")
-    sheet.label(4, EAST + 1.5, 0.0, "vcc")
-    sheet.label(0, 16.0, -5.0, "vss")
+    # clock bars from the root lines, data lines up to the upper gates
+    for key, ys in list(ends.items()):
+        if not isinstance(key, tuple):
+            continue
+        net, x, upper = key
+        if net in STEM_X:
+            metal = 4 if upper else 2
+            top.vline(metal, x, ROOT_Y[net], max(ys) if upper else min(ys), net)
+            top.pad(x, ROOT_Y[net], 3 if upper else 2, 4 if upper else 3, net)
+        elif upper:
+            top.vline(4, x, CROSS_Y[net], max(ys), net)
 
-    # RF coupling at the west edge
-    Mim(sheet, CRF_X, -28.0, 56, 56, ("rf", "emit"))
-    sheet.stack(-STAR_X, 0.0, 2, 5, "emit")
-    sheet.hline(5, 0.0, -STAR_X, CRF_X + 2.0, "emit", width=1.0)
-    sheet.label(6, CRF_X + 28.0, 0.0, "rf")
+    # bias lines down the east edge on Metal2
+    for role in ["sink_bias", "upper_bias"]:
+        ys = ends[role]
+        top.vline(2, BUS[role], min(ys), max(ys), role)
+        for y in ys:
+            top.pad(BUS[role], y, 2, 3, role)
+    return legs
+
+
+# --------------------------------------------------------------------------
+# Baseband loads, rails and straps
+# --------------------------------------------------------------------------
+
+
+def baseband(top):
+    """R_BB and C_BB of each path at the north and south edges, the bb leads and the pins at the east edge."""
+    width = size("mixer_path", "xc_baseband", "w")
+    lead = (QUAD_X + COLLECTOR_STACK_DX[0], QUAD_X + COLLECTOR_STACK_DX[1])
+    r_width, r_length = size("mixer_path", "xr_baseband", "w"), size("mixer_path", "xr_baseband", "l")
+    pins = {"bip": CBB_Y + width / 2, "bqp": CBB_Y + width + 3.4, "bqn": -(CBB_Y + width / 2),
+            "bin": -(CBB_Y + width + 3.4)}
+    for phase, (trans, _, port, _) in PLACES.items():
+        up = trans.disp.y > 0
+        sign = 1 if up else -1
+        side = 1 if (trans * db.DPoint(QUAD_X, 0)).x > 0 else -1
+        x1, x2 = sorted([side * lead[0], side * lead[1]])
+        start = trans.disp.y + 1.8
+        plate_near = sign * (CBB_Y + 2.0)
+        top.rect(4, x1, start, x2, plate_near + sign * 1.0, port)
+
+        # C_BB above the rails, bottom plate on the lead
+        cbb_x = 8.0 if side > 0 else -8.0 - width
+        cbb_y = CBB_Y + 1.0 if up else -CBB_Y - 1.0 - width
+        Mim(top, cbb_x, cbb_y, width, width, ("vcc", port))
+        found = top.stack(x1, plate_near - 1.0, x2, plate_near + 1.0, 4, 5, port)
+        if phase == "p0":
+            LEDGER.wire(port, "bb lead", 4, x2 - x1, PATH_MA)
+            record("bb lead to C_BB", port, found, PATH_MA)
+        rail = VCC_RAIL if up else (-VCC_RAIL[1], -VCC_RAIL[0])
+        if up:
+            top.rect(TOP1, cbb_x + 0.08, rail[0], cbb_x + width - 0.08, cbb_y + 1.0, "vcc")
+        else:
+            top.rect(TOP1, cbb_x + 0.08, cbb_y + width - 1.0, cbb_x + width - 0.08, rail[1], "vcc")
+
+        # R_BB beside the lead, from the rail down to the lead
+        r_x = x1 - 0.8 - r_width if side > 0 else x2 + 0.8
+        r_y = GATE_Y + LOAD_Y if up else -(GATE_Y + LOAD_Y) - r_length
+        resistor = Resistor(top, r_x, r_y, r_width, r_length, (port, "vcc") if up else ("vcc", port))
+        near, far = (1, 0) if up else (0, 1)
+        count, box = resistor.head(far)
+        bridge_x = (box.left, x2) if side > 0 else (x1, box.right)
+        top.rect(2, bridge_x[0], box.bottom - 0.05, bridge_x[1], box.top + 0.05, port)
+        found = top.stack(x1, box.bottom - 0.05, x2, box.top + 1.6, 2, 4, port)
+        if phase == "p0":
+            LEDGER.cuts(port, "R_BB head", 1, count, PATH_MA)
+            record("R_BB to the lead", port, found, PATH_MA)
+        count, box = resistor.head(near)
+        y1, y2 = (box.bottom, rail[1]) if up else (rail[0], box.top)
+        top.rect(2, box.left, y1, box.right, y2, "vcc")
+        found = top.stack(box.left, rail[0], box.right, rail[1], 2, TOP1, "vcc")
+        if phase == "p0":
+            LEDGER.cuts("vcc", "R_BB head", 1, count, PATH_MA)
+            record("R_BB to the rail", "vcc", found, PATH_MA)
+
+        # pin line on Metal5 to the east edge
+        y = pins[port]
+        plate_x = cbb_x + width / 2
+        top.rect(5, plate_x - 1.0, y - 0.5, plate_x + 1.0, sign * (CBB_Y + width / 2), port)
+        if plate_x < 0 and not up:
+            # under the spine's Metal5 clock stems on Metal4
+            top.hline(5, y, plate_x, -8.0, port, width=1.0)
+            top.hline(4, y, -8.0, 8.0, port, width=1.0)
+            top.stack(-9.0, y - 0.5, -7.0, y + 0.5, 4, 5, port)
+            top.stack(7.0, y - 0.5, 9.0, y + 0.5, 4, 5, port)
+            top.hline(5, y, 8.0, EDGE, port, width=1.0)
+        else:
+            top.hline(5, y, plate_x, EDGE, port, width=1.0)
+        top.label(5, EDGE - 0.3, y, port)
+
+
+def rails(top):
+    """TopMetal1 rails over each pair of gates and TopMetal2 straps at the east edge joining them."""
+    for name, (y1, y2) in [("vss", VSS_RAIL), ("vcc", VCC_RAIL)]:
+        x1, x2 = -STRAPS[name][1], STRAPS[name][1]
+        for sign in [1, -1]:
+            top.rect(TOP1, x1, sign * y1, x2, sign * y2, name)
+            for side in [1, -1]:
+                s1, s2 = sorted([side * STRAPS[name][0], side * STRAPS[name][1]])
+                found = top.stack(s1, min(sign * y1, sign * y2), s2, max(sign * y1, sign * y2), TOP1, TOP2, name)
+                if sign > 0 and side > 0:
+                    LEDGER.wire(name, "rail", TOP1, y2 - y1, RAIL_MA)
+                    record("rail to strap", name, found, RAIL_MA)
+        for side in [1, -1]:
+            s1, s2 = sorted([side * STRAPS[name][0], side * STRAPS[name][1]])
+            top.rect(TOP2, s1, -y2, s2, y2, name)
+        top.label(TOP2, sum(STRAPS[name]) / 2, 0.0, name)
+        LEDGER.wire(name, "strap", TOP2, STRAPS[name][1] - STRAPS[name][0], CORE_MA / 2)
+
+    # band returns to the VSS straps, and the band VCC from the VCC straps
+    for side in [1, -1]:
+        s1, s2 = sorted([side * STRAPS["vss"][0], side * STRAPS["vss"][1]])
+        top.rect(3, s1, BAND_VSS[0], s2, BAND_VSS[1] + 4.0, "vss")
+        top.rect(4, s1, BAND_VSS[0], s2, BAND_VSS[1] + 4.0, "vss")
+        found = top.stack(s1, BAND_VSS[1] + 0.8, s2, BAND_VSS[1] + 4.0, 3, TOP2, "vss")
+        if side > 0:
+            record("band to strap", "vss", found, HALF_MA + 2 * BIAS_MA)
+    s1, s2 = STRAPS["vcc"]
+    top.rect(3, 41.0, BAND_VCC[0], s2, BAND_VCC[1], "vcc")
+    top.rect(4, 41.0, BAND_VCC[0], s2, BAND_VCC[1], "vcc")
+    top.rect(3, s1, BAND_VCC[0] - 2.5, s2, BAND_VCC[1], "vcc")
+    found = top.stack(s1, BAND_VCC[0] - 2.5, s2, BAND_VCC[1], 3, TOP2, "vcc")
+    record("band VCC", "vcc", found, 2 * BIAS_MA, vias=[3, 4])
+
+
+def ring(top):
+    """A symmetric ptap ring about the quad, the tail and the C_LOs, tied to the band's VSS."""
+    x, y = RING
+    for sign in [1, -1]:
+        ptap(top, sign * x - (1.0 if sign > 0 else 0.0), -y, sign * x + (0.0 if sign > 0 else 1.0), y)
+        ptap(top, -x + 1.0, sign * y - (1.0 if sign > 0 else 0.0), x - 1.0, sign * y + (0.0 if sign > 0 else 1.0))
+    for sign in [1, -1]:
+        top.rect(1, sign * (x - 0.92), -y + 0.08, sign * (x - 0.08), y - 0.08, "vss")
+        top.rect(1, -x + 0.08, sign * (y - 0.92), x - 0.08, sign * (y - 0.08), "vss")
+    for sx in [1, -1]:
+        top.stack(sx * (x - 0.5) - 0.4, BAND_VSS[0], sx * (x - 0.5) + 0.4, BAND_VSS[1], 1, 3, "vss", skip_low=True)
+    top.label(0, x - 0.5, 0.0, "vss")
+
+
+# --------------------------------------------------------------------------
+# Bias references in the east band
+# --------------------------------------------------------------------------
+
+BUS = {"sink_reference": 88.6, "reference_emitter": 90.0, "reference": 91.4, "sink_bias": 95.8, "upper_bias": 97.6}
+BTAIL_Y = -1.7
+BIAS_WIDTH = 0.8                     # 1.6 mA on Metal2 and Metal3
+BIAS_HALF = 0.4                      # four cuts, 1.6 mA
+
+
+def jog(sheet, x, y, net, to_x=None):
+    """Metal3 across from a terminal's Metal2 to the net's bus, sized for a bias current."""
+    sheet.pad(x, y, 2, 3, net, half=BIAS_HALF)
+    end = BUS[net] if to_x is None else to_x
+    sheet.hline(3, y, x, end, net, width=BIAS_WIDTH)
+    sheet.pad(end, y, 2, 3, net, half=BIAS_HALF)
+
+
+def band(top):
+    """Tail and retimer bias references, their capacitors and the buses that take them out."""
+    for net, x in BUS.items():
+        if net in ("sink_reference", "reference_emitter", "reference"):
+            top.vline(2, x, -8.0, 19.5, net, width=BIAS_WIDTH)
+    vcc_y = sum(BAND_VCC) / 2
+    vss_y = sum(BAND_VSS) / 2
+
+    # resistors along x, each on its own row: (device, cell, west net, east net, origin x, row y)
+    rows = [("xr_upper_bottom", "retimer", "vss", "upper_bias", 82.0, 6.5), ("xr_sink_top", "retimer", "vcc", "sink_bias", 82.0, 9.0),
+            ("xr_reference", "mixer_tail", "vcc", "reference", 62.0, 11.5), ("xr_bias", "mixer_tail", "tail_base", "reference", 82.0, 11.5),
+            ("xr_reference_emitter", "mixer_tail", "vss", "reference_emitter", 82.0, 14.0), ("xr_upper_top", "retimer", "vcc", "upper_bias", 66.0, 16.5),
+            ("xr_sink_reference", "retimer", "vss", "sink_reference", 66.0, 19.0)]
+    for name, cell, west, east, x, y in rows:
+        width, length = size(cell, name, "w"), size(cell, name, "l")
+        resistor = Resistor(top, x, y, width, length, (east, west), turn=90)
+        for end, net in [(0, east), (1, west)]:
+            _, box = resistor.head(end)
+            cx = box.center().x
+            if net in ("vcc", "vss"):
+                target = vcc_y if net == "vcc" else vss_y
+                top.vline(2, cx, y + 0.5, target, net, width=BIAS_WIDTH)
+                top.pad(cx, target, 2, 3, net, half=BIAS_HALF)
+            elif net == "tail_base":
+                top.vline(2, cx, y + 0.5, BTAIL_Y, net, width=BIAS_WIDTH)
+                top.pad(cx, BTAIL_Y, 2, 3, net, half=BIAS_HALF)
+            else:
+                jog(top, cx, y + 0.5, net)
+
+    # reference diodes west of the rows
+    # (device, origin, nets, jog of the diode, jog of the emitter)
+    for name, (x, y), nets, (up, down) in [("qref", (44.5, 10.0), ("reference", "reference", "reference_emitter"), (10.75, 8.25)),
+                                           ("qsref", (44.5, 17.5), ("sink_bias", "sink_bias", "sink_reference"), (18.25, 15.75))]:
+        device = Npn(top, x, y, 1, nets)
+        top.rect(1, x - 2.4, y - 1.26, x - 0.5, y - 1.02, nets[0])
+        top.rect(1, x - 2.4, y - 1.26, x - 1.6, y + 1.25, nets[0])
+        top.rect(1, x - 2.4, y + 1.01, x - 0.5, y + 1.25, nets[0])
+        top.pad(x - 2.0, y, 1, 2, nets[0], half=BIAS_HALF)
+        top.rect(2, device.left, y - 0.785, device.right + 0.9, y + 0.77, nets[2])
+        top.vline(2, x - 2.0, y, up, nets[0], width=BIAS_WIDTH)
+        jog(top, x - 2.0, up, nets[0])
+        ex = device.right + 0.5
+        top.vline(2, ex, y, down, nets[2], width=BIAS_WIDTH)
+        jog(top, ex, down, nets[2])
+
+    # btail on Metal3 from the rbias head to the tail, then Metal2 under the tail's emitter plate
+    top.hline(3, BTAIL_Y, 33.0, size_x_of_rbias(), "tail_base")
+    top.pad(33.0, BTAIL_Y, 2, 3, "tail_base")
+    top.hline(2, BTAIL_Y, TAIL_X + 6.0, 33.0, "tail_base")
+    top.pad(TAIL_X + 6.0, BTAIL_Y, 1, 2, "tail_base")
+
+    # bias capacitors: signal on the Metal5 bottom plate, VSS on TopMetal1 to the strap
+    caps = [("xc_bias", "mixer_tail", 44.0, "tail_base"), ("xc_upper", "retimer", 68.0, "upper_bias"), ("xc_sink", "retimer", 82.0, "sink_bias")]
+    for name, cell, x, net in caps:
+        width = size(cell if cell != "mixer_tail" else "mixer_tail", name, "w")
+        Mim(top, x, -20.5, width, width, ("vss", net))
+        cx = x + width / 2
+        top_edge = -20.5 + width + 0.6
+        if net == "tail_base":
+            top.rect(5, cx - 0.5, top_edge - 0.1, cx + 0.5, 1.3, net)
+            top.stack(cx - 0.5, 0.3, cx + 0.5, 1.3, 3, 5, net)
+            top.rect(3, cx - 0.5, BTAIL_Y - 0.2, cx + 0.5, 1.3, net)
+        else:
+            y = -7.0 if net == "upper_bias" else -6.0
+            top.rect(5, cx - 0.5, top_edge - 0.1, cx + 0.5, y + 0.5, net)
+            top.stack(cx - 0.5, y - 0.5, cx + 0.5, y + 0.5, 3, 5, net)
+            top.hline(3, y, cx, BUS[net], net)
+            top.pad(BUS[net], y, 2, 3, net)
+    top.rect(TOP1, 44.0, -13.0, STRAPS["vss"][1], -10.0, "vss")
+    top.stack(STRAPS["vss"][0], -13.0, STRAPS["vss"][1], -10.0, TOP1, TOP2, "vss")
+    top.rect(TOP2, STRAPS["vss"][0], -13.0, STRAPS["vss"][1], -10.0, "vss")
+
+
+def size_x_of_rbias():
+    """x of the rbias head that takes btail."""
+    return 82.0 - size("mixer_tail", "xr_bias", "l") - 0.28
+
+
+# --------------------------------------------------------------------------
+# Top cell
+# --------------------------------------------------------------------------
 
 
 def core(layout):
     top = Sheet(layout, "core")
-    part = quadrant(layout)
-    for phase, (trans, port, inputs) in PHASES.items():
+    path, emitter_path, base_path = quad_path(layout)
+    part, p_path = gate(layout)
+    common, bridge = centre(top, path)
+    for phase, (_, trans, port, inputs) in PLACES.items():
         top.child(part, trans, renamer(phase, port, inputs))
-    baseband_pins(top)
-    clock_tree(top)
+    spine(top)
+    legs = channels(top)
+    baseband(top)
+    rails(top)
+    ring(top)
     band(top)
-    return top
+
+    # RF coupling at the west edge, top plate on the star's feed
+    size_rf = size("mixer_input", "xc_rf", "w")
+    Mim(top, CRF_X, -size_rf / 2, size_rf, size_rf, ("emitter", "rf"))
+    top.label(5, CRF_X + size_rf / 2, -size_rf / 2 - 0.3, "rf")
+
+    for side, extra in [("left", []), ("right", [bridge])]:
+        for what, ohms in common + extra + emitter_path:
+            LEDGER.segment(f"RF to {side} quad", what, ohms)
+    for what, ohms in p_path:
+        LEDGER.segment("P0 driver to C_LO", what, ohms)
+    for what, ohms in base_path:
+        LEDGER.segment("P0 C_LO to base", what, ohms)
+    return top, legs
 
 
 # --------------------------------------------------------------------------
@@ -549,36 +1096,82 @@ def clashes(sheet):
         for index, first in enumerate(names):
             for second in names[index + 1:]:
                 overlap = grown[first] & grown[second]
-                if not overlap.is_empty():
-                    box = overlap.bbox()
-                    found.append(f"metal{metal}: {first} and {second} at ({box.center().x / 1000:g}, {box.center().y / 1000:g})")
+                for polygon in list(overlap.merged().each())[:4]:
+                    centre = polygon.bbox().center()
+                    found.append(f"{NAMES[metal]}: {first} and {second} at ({centre.x / 1000:g}, {centre.y / 1000:g})")
     return found
+
+
+# Pictures: the whole core and its centre, with the labels that
+# tools/core_pictures.py writes over them
+VIEWS = {"whole": (db.DBox(-175.0, -128.0, 150.0, 128.0), 1170, 922),
+         "centre": (db.DBox(-42.0, -22.0, 42.0, 22.0), 1260, 660)}
+SHOWN = {1, 8, 10, 30, 50, 67, 126, 134, 36}     # Activ, metals, MIM
+
+
+def labels():
+    """Names of the regions, in um, for each picture."""
+    width = size("mixer_path", "xc_baseband", "w")
+    size_rf = size("mixer_input", "xc_rf", "w")
+    gate_x = (min(GATE_X.values()) + max(GATE_X.values())) / 2
+    gate_y = GATE_Y + 11.0
+    whole = [("P0 gate", gate_x, gate_y), ("P90 gate", -gate_x, gate_y), ("P180 gate", -gate_x, -gate_y),
+             ("P270 gate", gate_x, -gate_y), ("quad, star, tail", 0.0, 0.0), ("bias", 70.0, -15.0),
+             ("C_RF", CRF_X + size_rf / 2, 0.0), ("C_BB I+", 8.0 + width / 2, CBB_Y + width / 2),
+             ("C_BB Q+", -8.0 - width / 2, CBB_Y + width / 2), ("C_BB I-", -8.0 - width / 2, -CBB_Y - width / 2),
+             ("C_BB Q-", 8.0 + width / 2, -CBB_Y - width / 2), ("VCC, VSS straps", 126.0, -60.0),
+             ("spine", 0.0, SOUTH + 6.0)]
+    clo = QUAD_X + CLO_DX + size("mixer_path", "xc_lo", "w") / 2
+    centre = [("quad P0", QUAD_X + 4.6, ROW + 3.2), ("quad P90", -QUAD_X - 4.6, ROW + 3.2),
+              ("quad P180", -QUAD_X - 4.6, -ROW + 3.2), ("quad P270", QUAD_X + 4.6, -ROW + 3.2),
+              ("tail", TAIL_X + 3.7, 2.3), ("tail", -TAIL_X - 3.7, 2.3),
+              ("C_LO", clo, ROW), ("C_LO", -clo, ROW), ("C_LO", -clo, -ROW), ("C_LO", clo, -ROW),
+              ("R_tail", 25.8, 0.0), ("R_tail", -25.8, 0.0), ("spine", 0.0, -17.0), ("ptap ring", 0.0, RING[1] - 0.5),
+              ("RF feed", -37.0, 0.0)]
+    return {"whole": whole, "centre": centre}
+
+
+def render(gds, folder):
+    """Layout pictures of the whole core and of its centre, without labels, and the view boxes."""
+    import json
+    import klayout.lay as lay
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    view.load_layer_props(os.path.join(KIT, "tech/sg13g2.lyp"))
+    view.max_hier()
+    for layer in view.each_layer():
+        layer.visible = layer.source_layer in SHOWN
+    found = {}
+    for name, (box, width, height) in VIEWS.items():
+        view.zoom_box(box)
+        view.save_image(str(folder / f"{name}.png"), width, height)
+        found[name] = {"box": [box.left, box.bottom, box.right, box.top], "labels": labels()[name]}
+    (folder / "views.json").write_text(json.dumps(found, indent=1))
 
 
 def main(argv):
     gds = argv[1] if len(argv) > 1 else "build/core/core.gds"
-    png = argv[2] if len(argv) > 2 else None
+    pictures = argv[2] if len(argv) > 2 else None
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    top = core(layout)
+    top, legs = core(layout)
     problems = clashes(top)
     for problem in problems:
         print(f"clash: {problem}", file=sys.stderr)
+    failed = LEDGER.report()
+    print("Clock legs, spine to base, before the stubs that make each gate's pair equal")
+    for (phase, role), (length, *_) in sorted(legs.items()):
+        if role in ("clock", "clock_bar"):
+            print(f"  {phase:<5} {role:<5} {length:6.1f} um")
+    for failure in failed:
+        print(f"error: {failure}", file=sys.stderr)
     layout.write(gds)
-    if png:
-        render(gds, png)
-    return 1 if problems else 0
-
-
-def render(gds, png):
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(gds)
-    view.load_layer_props(os.path.join(KIT, "tech/sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 900, 900)
+    if pictures:
+        render(gds, pictures)
+    return 1 if problems or failed else 0
 
 
 if __name__ == "__main__":

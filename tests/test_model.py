@@ -426,9 +426,9 @@ def test_searches_that_never_settle_fail():
 
 def test_netlist_readers(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt core a b\nXmixer_xpath0_xq bip xmixer_base0 xmixer_emit vss npn13g2 nx=6\n"
-                       "X3 xmixer_base0 bip vss rppd l=3.62u w=1u b=0\nCw1 rf xmixer_emit 2e-15\n"
-                       "Cw2 xmixer_emit vss 3e-15\n.ends\n")
+    netlist.write_text(".subckt core a b\nXmixer_xpath0_xq_switch bip xmixer_base0 xmixer_emitter vss npn13g2 nx=6\n"
+                       "X3 xmixer_base0 bip vss rppd l=3.62u w=1u b=0\nCw1 rf xmixer_emitter 2e-15\n"
+                       "Cw2 xmixer_emitter vss 3e-15\n.ends\n")
     lines = model_bench.netlist_lines(netlist)
     assert model_bench.quad_device(lines) == "nx=6"
     assert model_bench.feedback_resistor(lines) == "l=3.62u w=1u"

@@ -56,9 +56,9 @@ cl_qp      qp   0 0.5p
 cl_qn      qn   0 0.5p
 
 .option klu
-.save v(ip) v(in) v(qp) v(qn) v(rf) i(vprobe) v(bip) v(xcore.xmixer_emit)
+.save v(ip) v(in) v(qp) v(qn) v(rf) i(vprobe) v(bip) v(xcore.xmixer_emitter)
 .save v(xcore.xmixer_base0) v(xcore.xmixer_base1) v(xcore.xmixer_base2) v(xcore.xmixer_base3)
-.save @q.xcore.xmixer_xtail_xqtail.qnpn13g2[ic]
+.save @q.xcore.xmixer_xpath0_xq_switch.qnpn13g2[ie] @q.xcore.xmixer_xpath90_xq_switch.qnpn13g2[ie] @q.xcore.xmixer_xpath180_xq_switch.qnpn13g2[ie] @q.xcore.xmixer_xpath270_xq_switch.qnpn13g2[ie]
 
 .control
 set num_threads=1
@@ -70,8 +70,10 @@ let base0   = v(xcore.xmixer_base0)
 let base90  = v(xcore.xmixer_base1)
 let base180 = v(xcore.xmixer_base2)
 let base270 = v(xcore.xmixer_base3)
-let emit    = v(xcore.xmixer_emit)
-let tail    = @q.xcore.xmixer_xtail_xqtail.qnpn13g2[ic]
+let emit    = v(xcore.xmixer_emitter)
+* The sink's two halves are in parallel, so the extraction keeps no schematic
+* name for them; the tail current is the sum of the quad's emitter currents.
+let tail    = -(@q.xcore.xmixer_xpath0_xq_switch.qnpn13g2[ie] + @q.xcore.xmixer_xpath90_xq_switch.qnpn13g2[ie] + @q.xcore.xmixer_xpath180_xq_switch.qnpn13g2[ie] + @q.xcore.xmixer_xpath270_xq_switch.qnpn13g2[ie])
 wrdata chain.dat ip in qp qn rf irf bip emit tail base0 base90 base180 base270
 .endc
 
