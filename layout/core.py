@@ -137,10 +137,10 @@ class Ledger:
     def report(self):
         failed = []
         print("Current density, worst sign-off corner (fast_hot)")
-        print(f"  {'net':<18} {'where':<30} {'layer':<14} {'size':>10} {'mA':>7} {'limit mA':>9}")
+        print(f"  {'net':<18} {'where':<34} {'layer':<14} {'size':>10} {'mA':>7} {'limit mA':>9}")
         for net, where, layer, extent, current, limit in self.items:
             flag = "" if current <= limit else "  UNDER LIMIT"
-            print(f"  {net:<18} {where:<30} {layer:<14} {extent:>10} {current:7.2f} {limit:9.2f}{flag}")
+            print(f"  {net:<18} {where:<34} {layer:<14} {extent:>10} {current:7.2f} {limit:9.2f}{flag}")
             if flag:
                 failed.append(f"{net} {where}: {current:.2f} mA on {extent} of {layer}, limit {limit:.2f} mA")
         print("Series resistance of the signal paths")
@@ -280,11 +280,12 @@ def record(where, net, found, current, path=None, vias=None):
 class Npn:
     """npn13G2 with its origin on the first emitter: collector bar above, base bar below, emitter strip on Metal2."""
 
-    def __init__(self, sheet, x, y, fingers, nets):
+    def __init__(self, sheet, x, y, fingers, nets, placed=True):
         collector, base, emitter = nets
         self.sheet, self.x, self.y, self.nets = sheet, x, y, nets
         self.span = 1.85 * (fingers - 1)
-        sheet.place("npn13G2", {"Nx": int(fingers)}, x, y)
+        if placed:
+            sheet.place("npn13G2", {"Nx": int(fingers)}, x, y)
         top = 1.25 if fingers == 1 else 1.46
         self.left, self.right = x - 0.925, x + self.span + 0.925
         self.middle = x + self.span / 2
@@ -434,8 +435,8 @@ BAND_VCC = (-5.0, -3.5)
 
 
 def track_width(net):
-    """Metal3 for the net's current, and no wider, since these are the gate's fast nodes."""
-    return max(0.6, round(BRANCH_MA[net] / DC_LIMIT[3] + 0.05, 1))
+    """Metal3 for the net's current with a tenth to spare, and no wider, since these are the gate's fast nodes."""
+    return max(0.6, math.ceil(BRANCH_MA[net] / (0.9 * DC_LIMIT[3]) * 10 - 1e-6) / 10)
 
 
 def riser_width(net):
@@ -460,7 +461,9 @@ def track_offsets():
 def quad_path(layout):
     """Quad device, R_FB, C_LO and their plates, with the emitter on the star plates; origin on the row."""
     sheet = Sheet(layout, "quad_path")
-    quad = Npn(sheet, QUAD_X, 0.0, QUAD_NX, ("baseband", "base", "emitter"))
+    # The device itself is placed by the top cell, unmirrored in all four paths;
+    # its bars and strip are symmetric, so this wiring fits it when mirrored.
+    quad = Npn(sheet, QUAD_X, 0.0, QUAD_NX, ("baseband", "base", "emitter"), placed=False)
     end = QUAD_X + FEEDBACK_DX
 
     # Emitter to the star: Metal3 to Metal5 over the strip alone, so that the star
@@ -586,7 +589,7 @@ def gate(layout):
     # loads above the tracks, each with its riser down to its track and up to its rail
     loads = [("xr_collector", ("driver_collector", "vcc"), driver.left - 5.6),
              ("xr_driver", ("out", "vss"), driver.right + 0.3),
-             ("xr_tail", ("tail_emitter", "vss"), row["xq_tail"].right + 0.3 - 1.0),
+             ("xr_tail", ("tail_emitter", "vss"), row["xq_tail"].right - 0.3),
              ("xr_nand", ("nand", "vcc"), row["xq_data"].right + 1.0),
              ("xr_and", ("and_output", "vcc"), row["xq_data_bar"].right + 1.0)]
     for name, (net, supply), x in loads:
@@ -703,8 +706,12 @@ def tail_half(sheet, side):
 
 def centre(top, path):
     """Four quad paths in one orientation, the star links and bridge, and the two tail halves."""
+    span = 1.85 * (QUAD_NX - 1)
     for phase, (trans, _, port, _) in PLACES.items():
         top.child(path, trans, lambda net, port=port, phase=phase: {"baseband": port, "lo": phase}.get(net, net))
+        first = trans * db.DPoint(QUAD_X, 0.0)
+        x = first.x if first.x > 0 else first.x - span
+        top.place("npn13G2", {"Nx": int(QUAD_NX)}, x, first.y)
 
     # star links beside the spine, the bridge across it, and the RF feed from the west
     for x1, x2 in [LINK, (-LINK[1], -LINK[0])]:
