@@ -167,18 +167,28 @@ sum (rows offset_i and offset_q).
 8. Layout
 =========
 
-The core, the retimer with the mixer, is drawn by layout/core.py as one cell of 246 by 207 um. The
-script places the kit's npn13G2, rppd and cmim PCells and draws its own straight wires and vias. The
-four quad devices sit in a 2 by 2 square about the RF emitter star, with P0 and P180 on one diagonal
-and P90 and P270 on the other, so the I pair and the Q pair share one centre. One quadrant (C_LO,
-R_FB, AND gate, driver, R_BB and C_BB) is drawn once and placed four times by mirroring about both
-axes, so the four P wires are equal. CK and CKB enter from the south edge beside M, MB, S and SB and
-split in an H to the four gates. `signoff run signoff/core.toml` reports zero DRC errors and an LVS
-match (design notes, section 4). The other blocks are not drawn.
+The core, the retimer with the mixer, is drawn by layout/core.py as one cell of 291 by 242 um. The
+script places the kit's npn13G2, rppd and cmim PCells at the sizes of the circuit files and draws
+its own straight wires and via arrays. The four quad devices sit unmirrored in a 2 by 2 square,
+with P0 and P180 on one diagonal and P90 and P270 on the other, so the I pair and the Q pair share
+one centre, and a ptap ring surrounds them with the tail sink and the C_LOs. The tail sink is split
+in two halves joined at their emitters, one on each side of the clock spine. CK and CKB rise from
+the south edge to a root at the centre and split up and down to the four gates, with VSS shields
+between the clock phases and between clock and data, and equal clock legs in every gate. Every
+wire and via array that carries DC is within the kit's average current limits at the currents of
+fast_hot, and no RF or LO signal path adds more than 1 ohm; the script prints both tables and
+stops with an error on a net over its limit (design notes, section 4). `signoff run
+signoff/core.toml` reports zero DRC errors and an LVS match. The other blocks are not drawn.
 
 .. figure:: core_layout.png
 
-   The drawn core, written by layout/core.py (`make core-layout`) beside build/core/core.gds.
+   The drawn core, written by layout/core.py and tools/core_pictures.py (`make core-layout`)
+   beside build/core/core.gds.
+
+.. figure:: core_centre.png
+
+   The centre of the core: the quad devices, the tail halves under the star links, the C_LOs,
+   the spine and the ptap ring.
 
 9. Verification
 ===============

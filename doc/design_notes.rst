@@ -141,7 +141,7 @@ mean of each bba output over 40 whole LO periods from 4 ns, by which time the ba
 bases, averaged over the same periods. A second set of baseband paths and bbas of the same sample
 gives the I and Q transimpedance at 100 MHz in an AC run, since at any operating point the quad
 conducts as four diodes and would shunt the core's own baseband nodes. The table below summarises
-`make offset10g` (30 fixed seeds at tt) on the final netlist, with the extracted core.
+`make offset10g` (30 fixed seeds at tt) on the redrawn core, extracted.
 
 .. list-table::
    :header-rows: 1
@@ -151,96 +151,342 @@ conducts as four diodes and would shunt the core's own baseband nodes. The table
      - Sigma
      - Range over 30 seeds
    * - running offset I
-     - 16.6 mV
+     - 7.4 mV
      - 26.7 mV
-     - -35.8 to 74.5 mV
+     - -57.0 to 57.0 mV
    * - running offset Q
-     - 1.7 mV
-     - 25.6 mV
-     - -61.9 to 51.6 mV
+     - -3.5 mV
+     - 28.1 mV
+     - -48.1 to 42.8 mV
    * - window widths P0, P90, P180, P270
-     - 25.5 to 26.2 ps
-     - 1.60 to 1.90 ps
-     - 21.8 to 32.2 ps
+     - 26.65 to 27.11 ps
+     - 1.06 to 1.16 ps
+     - 23.7 to 29.7 ps
    * - rise of P90, P180, P270 after P0
-     - 25.2, 49.9, 75.3 ps
-     - 1.67, 0.60, 1.79 ps
-     - 21.9 to 80.2 ps
+     - 25.3, 50.0, 75.2 ps
+     - 1.03, 0.57, 1.09 ps
+     - 23.1 to 77.9 ps
    * - I and Q baseband gain ratio at 100 MHz
-     - 0.00 dB
-     - 0.053 dB
-     - -0.08 to 0.13 dB
+     - 0.01 dB
+     - 0.038 dB
+     - -0.07 to 0.07 dB
    * - I and Q baseband phase difference at 100 MHz
-     - -0.01 deg
-     - 0.14 deg
-     - -0.34 to 0.28 deg
+     - 0.00 deg
+     - 0.089 deg
+     - -0.19 to 0.17 deg
    * - LO ripple at the comparator filter nodes
      - 0.013 mV
      - 0.0002 mV
-     - 0.013 to 0.014 mV
+     - 0.012 to 0.013 mV
 
-The untrimmed running offset reaches 97 mV at 3 sigma about the mean (I). The same 30 seeds run
-with the core's LVS schematic in place of its layout (`signoff sim ... offset10g --samples 30
---schematic`, with the base probes named hierarchically) give 101 mV on I and 113 mV on Q, whose
-worst seed reads -138 mV. The trim DAC spans about +-200 mV at the bba output at tt, at least 1.8
-times the larger figure, so the DAC was not resized; the plan asks for at least 1.5 times. Its span
-follows VDDL and falls to about +-165 mV at slow_cold, where no 30-seed run has been made.
+The untrimmed running offset reaches 87.7 mV on I and 87.8 mV on Q at 3 sigma about the mean.
+On the first drawing it reached 97 mV on I, and the same 30 seeds with the first drawing's LVS
+schematic in place of its layout gave 101 mV on I and 113 mV on Q, whose worst seed read -138 mV.
+The trim DAC spans about +-200 mV at the bba output at tt, 1.77 times the largest of these
+figures, so the DAC was not resized; the plan asks for at least 1.5 times. Its span follows VDDL
+and falls to about +-165 mV at slow_cold, where no 30-seed run has been made.
 
-On the extracted core the window edges spread twice as far as on the schematic core of the same
-netlist, whose widths and rises have sigmas of 0.45 to 1.08 ps. The CKB-timed edges (rise of P90
-and P270) spread most. The drawn core is therefore the cause. The likely mechanism is its clock
-load, 81 fF on each of CK and CKB with 43 fF between them against the 20 fF estimated, which slows
-the clock edges at the retimer's lower pairs so that their offsets turn into more time; that has
-not been isolated by a run. A first estimate of the image rejection took each path's window from
-its base's own mid-swing crossings and gave 17.6 dB for the worst of the 30 seeds. The quad steers
-its current by the difference of neighbouring bases, not by each base's level, and the model's
-windows (section 9) give 26.9 dB for the worst of the same 30 seeds, which meets irr_model.
+On the first drawing the window edges spread twice as far as on its schematic, through its clock
+load (81 fF on each of CK and CKB with 43 fF between them). The redrawn core's spread is 1.19
+times its schematic's, summed over the edges (section 4.4). On the first drawing a first estimate
+of the image rejection took each path's window from its base's own mid-swing crossings and gave
+17.6 dB for the worst of the 30 seeds. The quad steers its current by the difference of
+neighbouring bases, not by each base's level, and the model's windows (section 9) gave 26.9 dB
+for the worst of the same 30 seeds, which meets irr_model.
 
 4. Drawn core
 =============
 
-layout/core.py draws the retimer and the mixer as one cell of 246 by 207 um (50 852 um2), placing
-the kit's npn13G2, rppd and cmim PCells and its own straight wires and vias. The four quad devices
-sit in a 2 by 2 square about the emitter star with P0 and P180 on one diagonal, and one quadrant
-(C_LO, R_FB, AND gate, driver, R_BB and C_BB) is drawn once and placed four times by mirroring about
-both axes. CK and CKB rise from the south edge beside M, MB, S and SB and split in an H. The script
-checks its own spacing per net and exits with an error on a clash. `signoff run
-signoff/core.toml` reports zero DRC errors, an LVS match (83 devices, 13 ports) and the extracted
-wiring below.
+layout/core.py draws the retimer and the mixer as one cell of 291 by 242 um (70 354 um2), placing
+the kit's npn13G2, rppd and cmim PCells and its own straight wires and via arrays. It takes every
+PCell's size from circuits/retimer.sp and circuits/mixer.sp. The four quad devices sit in a 2 by 2
+square with P0 and P180 on one diagonal, all four placed unmirrored. Each path's wiring (C_LO,
+R_FB, the base, collector and emitter plates) is drawn once and placed by translation between the
+rows and by mirroring between the columns. The tail sink is split in two halves joined at their
+emitters, one under each half of the star. Between them runs the spine: CK and CKB rise on Metal5
+from the south edge to a root at the centre and split there into bars up (Metal4) and down
+(Metal2), two bars a phase in each half so that every gate's clock tracks run away from the
+spine. M, MB, S and SB run beside them and change side at the centre, since the lower gates take
+their data from the other side to the upper ones. VSS shields lie between the clock bars and the
+data lines in the spine, and between the data and clock tracks and between the two clock tracks
+of each gate. The star joins the quad rows through two TopMetal1 links beside the spine and a
+bridge across it, and the RF feed reaches it on TopMetal1 from the coupling capacitor at the west
+edge. A ptap ring surrounds the quad, the tail and the C_LOs. The AND gates keep one quadrant each,
+mirrored about both axes, with the clock pair nearest the spine and the driver over its C_LO. The
+supplies come in on TopMetal2 straps at both side edges and TopMetal1 rails over each pair of
+gates. `signoff run signoff/core.toml` reports zero DRC errors and an LVS match (85 devices,
+13 ports). doc/core_layout.png shows the whole cell and doc/core_centre.png its centre.
+
+4.1 Current density
+-------------------
+
+The extraction takes capacitance only, so the script computes the current density itself. It
+holds each DC current, the largest at any sign-off corner, against the kit's average limits
+(Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, a Via1 to Via4 cut 0.4 mA,
+TopVia1 1.4 mA), which its LEF gives without a temperature and which are held at 85 C unchanged.
+The currents are averages over 2 ns of a transient of the core's schematic with the LO chain at
+fast_hot: the tail 14.9 mA (7.45 mA a half), each quad path 3.73 mA, each gate tail 3.53 mA (half
+of it in each clock branch and a quarter in each data branch, averaged over the LO period), each
+driver 4.22 mA, the core 47.2 mA from VCC, and 0.71 mA in the largest bias reference. The script
+stops with an error on any wire or via array over its limit; a test applies a patch that narrows
+the tail's collector stack and checks that error. Every resistor that carries DC is wide enough
+for its current on one row of Via1 cuts at its head, so the gate's loads are 4 to 5 um wide and
+R_BB 5 um, with the same resistance as before. The table below gives, for each DC net, the
+element closest to its limit (`make core-layout` writes the full list to build/core/tables.txt).
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Extracted capacitance
+     - Element
+     - Size
+     - Current
+     - Limit
+   * - star (emitter)
+     - tail half collector, Via1
+     - 66 cuts
+     - 7.45 mA
+     - 26.40 mA
+   * - tail emitter
+     - tail emitter plate, Metal3
+     - 4.00 um
+     - 7.45 mA
+     - 8.00 mA
+   * - quad collector (bip)
+     - quad collector plate, Metal2
+     - 2.25 um
+     - 3.73 mA
+     - 4.50 mA
+   * - gate tail
+     - xq_clock emitter riser, Metal2
+     - 2.00 um
+     - 3.53 mA
+     - 4.00 mA
+   * - gate, upper pair
+     - gate track, Metal3
+     - 1.00 um
+     - 1.76 mA
+     - 2.00 mA
+   * - gate, balance
+     - gate track, Metal3
+     - 1.00 um
+     - 1.76 mA
+     - 2.00 mA
+   * - gate, nand
+     - xq_data collector to track, Via2
+     - 3 cuts
+     - 0.88 mA
+     - 1.20 mA
+   * - gate output
+     - xq_data_bar collector riser, Metal2
+     - 1.50 um
+     - 2.65 mA
+     - 3.00 mA
+   * - driver collector
+     - xq_driver collector riser, Metal2
+     - 2.40 um
+     - 4.22 mA
+     - 4.80 mA
+   * - driver emitter (P)
+     - xq_driver emitter riser, Metal2
+     - 2.40 um
+     - 4.22 mA
+     - 4.80 mA
+   * - VCC and VSS, gate loads
+     - xr_collector and xr_driver heads, Via1
+     - 12 cuts
+     - 4.22 mA
+     - 4.80 mA
+   * - VCC and VSS rails
+     - TopMetal1 over each pair of gates
+     - 3.00 um
+     - 24.37 mA
+     - 45.0 mA
+   * - VCC and VSS straps
+     - TopMetal2 at each side edge
+     - 6.00 um
+     - 23.6 mA
+     - 96.0 mA
+   * - VSS, tail return
+     - band return, Metal3 and Metal4
+     - 2.50 um
+     - 8.87 mA
+     - 10.0 mA
+   * - bias references
+     - each bias resistor's head, Via1
+     - 2 cuts
+     - 0.71 mA
+     - 0.80 mA
+
+Every other element of these nets, and the gate's other tracks and risers, is further under its
+limit; build/core/tables.txt lists about 150 of them. The first drawing carried the tail's 12 mA
+through two Via1 cuts (0.8 mA) and 0.4 um lines.
+
+4.2 Series resistance
+---------------------
+
+The script adds up each signal path's resistance from its wire lengths and widths and its cut
+counts, at 110 mohm/sq on Metal1, 88 mohm/sq on Metal2 to Metal5, 18 mohm/sq on TopMetal1,
+9 ohm a Via1 to Via4 cut and 2.2 ohm a TopVia1 cut (typical values of the kit's extraction rules),
+and stops with an error on a path over 1 ohm. A current spread along a device's strip or bar is
+counted at a third of the strip's resistance. The four paths of each kind are mirror images or
+translations of each other, so one is listed for each, except the RF path, which reaches the
+right-hand quad devices through the bridge as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Series resistance
+     - First drawing
+     - Largest terms
+   * - RF port to the left-hand quad devices
+     - 0.843 ohm
+     - about 27 ohm
+     - TopMetal1 feed 0.283, TopVia1 0.110, Via2 to Via4 over the emitter strip 0.306
+   * - RF port to the right-hand quad devices
+     - 0.934 ohm
+     - about 27 ohm
+     - the same, and the bridge across the spine 0.091
+   * - P0 driver emitter to C_LO
+     - 0.565 ohm
+     - about 65 ohm with the next path
+     - Via2 on the emitter 0.188, TopVia1 0.122, Via3 and Via4 0.172
+   * - P0 C_LO to base
+     - 0.755 ohm
+     - (with the path above)
+     - Via2 to Via4 of the C_LO stack 0.396, Metal2 along the device 0.148
+
+4.3 Extracted wiring
+--------------------
+
+The extracted capacitance of the main nets is listed below for the first drawing and the redrawn
+core (extraction of `signoff run signoff/core.toml --only drawn`, summed over each net's
+capacitors), beside the schematic's estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - First drawing
+     - Redrawn
      - Schematic estimate
    * - P0, P90, P180, P270
      - 7.9 fF each
+     - 13.8 to 14.2 fF
      - 20 fF
    * - BIP, BIN, BQP, BQN
      - 36 to 37 fF
+     - 45.5 to 52.7 fF
      - 15 fF in the core, 20 fF between blocks
+   * - quad bases
+     - 6.5 fF
+     - 11.7 to 12.4 fF
+     - 5 fF
    * - emitter star
      - 64.6 fF
+     - 79.0 fF
      - 40 fF
    * - CK, CKB
      - 81 fF each, 43 fF of it between them
+     - 36.0 and 36.3 fF, 5.7 fF between them
      - 20 fF in the retimer
    * - M, MB, S, SB
      - 61 to 63 fF
+     - 45.1 to 47.7 fF
      - 20 fF between blocks
 
-The extracted core gives 0.12 dB less tone at its baseband nodes than the schematic with its wire
-estimates (core10g at tt), and a running offset of 1.8 mV on I that the schematic does not have,
-which the calibration removes. core10g gives 55.8, 67.7 and 66.9 dB of image rejection at tt,
-slow_cold and fast_hot on the extracted core (clean-clone run of `.ci/run`).
+The wide plates and via arrays cost capacitance where a path needs no DC: the base, the P wire
+and above all the emitter star. core10g on the core's schematic at tt, with capacitors added one
+kind at a time, lost 0.75 dB of tone at the baseband nodes for 47 fF more on the star, 0.07 dB
+for 6 fF more on each P wire and 0.01 dB for 14 fF more on each baseband node, so the star
+dominates at 10 GHz (about 0.016 dB a fF). The redraw therefore keeps the collector and base plates
+0.78 um off the emitter strip, takes the emitter's Metal3 to Metal5 over the strip alone, and
+keeps the tail's emitter plate 1.2 um under its collector stack. That took the star from 111 to
+119 fF, in the first redrawn versions, to 79 fF, against 64.6 fF on the first drawing, whose 27 ohm in
+series with the port and 65 ohm with each C_LO the extraction does not show. core10g at tt gives
+@@C10@@ on the redrawn core.
+
+4.4 Clock and matching
+----------------------
+
+CK and CKB now load 36 fF each with 5.7 fF between them, against 81 fF and 43 fF on the first
+drawing. The net charge from the data pairs onto the clock nets, which was 2.3 fF from M and MB
+and 1.2 fF from S and SB, is now at most 0.4 fF from any pair. Within every gate the clock track
+and the clock-bar track reach their bases over equal lengths: the script measures each leg from
+its spine bar to its base (17.7 and 27.7 um) and extends the shorter track by the difference. No
+clock line crosses the tail, whose halves sit clear of the spine; only the star's TopMetal1 links
+run over them.
+
+The window edges of offset10g at 30 fixed seeds are listed below, on the first drawing, on the
+redrawn core and on the redrawn core's LVS schematic (`make offset10g`, `make
+offset10g-schematic`, tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - First drawing, sigma
+     - Redrawn core, mean and sigma
+     - Its LVS schematic, mean and sigma
+     - Ratio of the sigmas
+   * - width of P0
+     - 1.60 to 1.90 ps (the four widths)
+     - 27.11 ps, 1.07 ps
+     - 26.24 ps, 0.90 ps
+     - 1.19
+   * - width of P90
+     -
+     - 26.65 ps, 1.15 ps
+     - 25.86 ps, 0.97 ps
+     - 1.19
+   * - width of P180
+     -
+     - 27.09 ps, 1.06 ps
+     - 26.13 ps, 1.08 ps
+     - 0.99
+   * - width of P270
+     -
+     - 26.67 ps, 1.16 ps
+     - 25.87 ps, 0.87 ps
+     - 1.33
+   * - rise of P90 after P0
+     - 1.67 ps
+     - 25.25 ps, 1.03 ps
+     - 25.19 ps, 0.85 ps
+     - 1.21
+   * - rise of P180 after P0
+     - 0.60 ps
+     - 50.04 ps, 0.57 ps
+     - 50.01 ps, 0.45 ps
+     - 1.28
+   * - rise of P270 after P0
+     - 1.79 ps
+     - 75.17 ps, 1.09 ps
+     - 75.14 ps, 0.86 ps
+     - 1.27
+
+Summed over these seven edges the redrawn core's sigmas are 1.19 times its schematic's, within the
+1.2 aimed at, but three edges exceed it, the worst being the width of P270 at 1.33 times. The
+first drawing's were about twice its schematic's. The remaining spread comes from the clock's
+own wiring, 36 fF on each phase that the schematic does not have, which slows the clock edges at
+the gates' lower pairs, so that their offsets turn into more time. Two earlier versions of the
+redraw, with the same shields but the clock pair at the far end of each gate (clock legs of 57 and
+67 um), gave widths of 1.15 to 1.35 ps and then, with the clock pair moved next to the spine,
+1.07 to 1.17 ps. The running offset on the redrawn core reaches 87.7 mV on I and 87.8 mV on Q at 3 sigma
+about the mean, against 97 mV on I on the first drawing, so the trim DAC's +-200 mV keeps its
+margin. Each extracted sample took
+about 2.5 min of CPU and each schematic one about 1.2 min, four at a time.
+
+4.5 Layout fault
+----------------
 
 Sensitivity runs on an earlier revision of the extracted core at tt set the planted layout fault.
 One R_BB drawn a third too long moved the I gain by only 0.05 dB (image rejection 48.9 to 39.8 dB),
 because the baseband node follows the sampled RF voltage, and 20 fF more on the P0 wire gave
 43.1 dB. No plausible slip of a resistor or a wire pulls the row under 30 dB, so the planted fault
 is a wrong connection: the data inputs of the P270 gate swapped in the script's phase table. DRC
-stays clean, LVS fails, and core_irr falls to 0 dB at every corner.
+stays clean, LVS fails, and core_irr falls at every corner (@@FAULT@@).
 
 5. Crossed corners
 ==================
@@ -498,6 +744,29 @@ The failures met in this first cut are listed below with their cause and fix.
     (externally managed), and bash in an empty environment keeps PATH without exporting it, so
     Python's subprocesses found neither ngspice nor iverilog. CI now exports PATH and installs the
     distribution's Python packages where pip may not write.
+35. The redrawn core's first build failed DRC with thousands of errors: via cuts centred at free
+    positions fell off the 5 nm grid, and the new resistor lengths (2.381 um and the like) put the
+    kit's PCells off it too. Cut arrays now start on the grid, PCells are placed on it, and the
+    resistor lengths are multiples of 5 nm.
+36. Arrays of more than 3 by 3 cuts with 0.29 um between columns and 0.22 um between rows failed
+    the kit's V2.b1, since the deck counts every neighbour within 0.311 um. Such arrays now keep
+    0.32 um in one direction, or 0.29 um in both, whichever holds more cuts.
+37. The gate's loads sat outside the span of their Metal3 tracks, so LVS found the nand and driver
+    collector nets open. Each track now runs under every riser that lands on it, loads included.
+38. The two halves of the tail sink, each with its own emitter resistor, were mirror images that
+    the extraction could not tell apart: it kept no schematic name for their devices or emitter
+    nets, and the V_CE probes of the RF runs failed on the missing nodes. The halves are now
+    joined at their emitters under the spine, so the shared emitter keeps its name, and the model
+    bench takes the tail current as the sum of the quad's emitter currents.
+39. In the first redrawn version the gate's clock tracks ran 2 um apart over 55 um and beside the
+    data tracks, and the spine's clock bars ran 1.2 um from the data lines: 10 fF between CK and
+    CKB and 2 fF of unequal charge from the data. VSS shields in the channels and the spine, and
+    the clock pair moved next to the spine, brought this to 5.7 fF and at most 0.4 fF.
+40. The first redrawn versions cost 0.46 to 0.56 dB of tone at the core's baseband nodes against
+    the first drawing (core10g, tt), which core10g on the schematic with added capacitors traced
+    to the emitter star: 111 to 119 fF against 64.6 fF, from Metal4 and Metal5 plates over the
+    quad devices and collector and base plates 0.24 um from the emitter strip. With the plates
+    moved off the strip the star is 79 fF (section 4.3).
 
 8. Block figures
 ================
@@ -598,7 +867,7 @@ sets, in benches/model/, and prints the model's figures beside the transistors'.
 
 The quad's windows come from the simulated base voltages through the steering law of chapter 3.2.1
 (eq. 3.1) extended to four devices, f_n = exp(v_n / v_T) / sum exp(v_k / v_T), so that the same
-windows mix down and, since the common emitter follows the highest base, mix up. gamma is N |c_1|^2
+windows mix down and, since the common emitter follows the highest base, mix up. gamma is N ``|c_1|^2``
 of those windows (0.202 at every corner, against 2 / pi^2 for ideal windows). The overlap loss of
 chapter 3.3.3 is the average of I_tail f_n (1 - f_n) / v_T, a shunt on each path (260 to 366 ohm).
 For triangular edges this equals g_m tau / (Psi T), the exact integral of eq. 3.9, which is half the

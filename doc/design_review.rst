@@ -233,8 +233,8 @@ The drawn core was traced net by net through its GDS and extracted netlist, the 
 against the worked examples of the dissertation, and lo10g was run with mismatch on the extracted
 core. The plan for the redrawn core, image rejection with mismatch, the low-noise receiver and the
 drawn blocks was then read against the specification. The findings DR23 to DR32 are listed in the
-table below. DR23 to DR25 are covered by the redrawn core, whose runs have not been made, and DR26
-to DR32 by later steps of the plan.
+table below. DR23 to DR25 are covered by the redrawn core, and DR26 to DR32 by later steps of the
+plan.
 
 .. list-table::
    :header-rows: 1
@@ -254,10 +254,10 @@ to DR32 by later steps of the plan.
      - Every wire and via array of the redrawn core carries its DC current within the kit's limits
        at 85 C. layout/core.py prints the width or cut count of each high-current net beside its
        current and stops with an error on a net over its limit.
-     - Current density table of layout/core.py, kept in the design notes for the redrawn core.
-       Smallest margin to the limit: run pending.
-
-       .. FIGURE-PENDING
+     - Current density table of layout/core.py (`make core-layout`), kept in the design notes,
+       section 4.1. Closest to its limit: the tail's emitter plate, 7.45 mA on 4.0 um of Metal3
+       against 8.0 mA; every gate branch keeps a tenth in hand. A test narrows the tail's
+       collector stack on a copy of the script and sees the error.
    * - DR24
      - Single Via2, Via3 and Via4 cuts join the RF coupling capacitor to the star. With the 84 um
        Metal5 feed they add about 27 ohm in series with the 50 ohm port. Single cuts in each P
@@ -267,10 +267,9 @@ to DR32 by later steps of the plan.
      - Via arrays on the RF feed, the C_LO plates, the P stacks and the bases, so that no path adds
        more than 1 ohm. layout/core.py computes the series resistance of each path from its cut
        counts and wire lengths and prints it.
-     - Series resistance table of layout/core.py, kept in the design notes for the redrawn core.
-       Largest path resistance: run pending.
-
-       .. FIGURE-PENDING
+     - Series resistance table of layout/core.py, kept in the design notes, section 4.2. Largest
+       path: 0.934 ohm, the RF port to the right-hand quad devices; C_LO to base 0.755 ohm and
+       driver to C_LO 0.565 ohm. s11 and the gain rows run on the redrawn core in CI.
    * - DR25
      - In offset10g at 30 seeds the window widths spread with sigmas of 1.60 to 1.90 ps on the
        extracted core, against 0.45 to 1.08 ps for widths and rises on its schematic core. CK and
@@ -282,15 +281,11 @@ to DR32 by later steps of the plan.
      - CK and CKB are spaced apart or shielded, no clock track runs beside a data track, the clk
        and clkb legs are equal, nothing crosses the tail, and the quad devices share one
        orientation with mirrored wiring inside a symmetric ptap ring.
-     - Clock and matching table of layout/core.py and the design notes, and offset10g at 30 seeds
-       on the redrawn core and on its schematic, with the edge sigmas in the design notes. Edge
-       sigmas on the redrawn core: run pending.
-
-       .. FIGURE-PENDING
-
-       Edge sigmas on its schematic: run pending.
-
-       .. FIGURE-PENDING
+     - offset10g at 30 seeds on the redrawn core and on its schematic (`make offset10g`, `make
+       offset10g-schematic`), design notes section 4.4. CK and CKB now load 36 fF each with
+       5.7 fF between them. Edge sigmas 0.57 to 1.16 ps on the redrawn core against 0.45 to
+       1.08 ps on its schematic, 1.19 times summed over the edges; the width of P270 reaches 1.33
+       times and stands in signoff/pending.
    * - DR26
      - The model's windows tile the period, so an error in one crossing moves only the I and Q
        gains to first order and the model has no phase error. lo10g with mismatch shows 0.7 to

@@ -94,8 +94,9 @@ def size(cell, device, key):
 
 
 # --------------------------------------------------------------------------
-# Currents, the largest at any sign-off corner (fast_hot, 3.6 V, 85 C), from
-# an operating point of the core with the LO running
+# Currents, the largest at any sign-off corner (fast_hot, 3.6 V, 85 C), as
+# averages over 2 ns of a transient of the core's schematic driven by the LO
+# chain; the kit's limits are for average currents
 # --------------------------------------------------------------------------
 
 TAIL_MA = 14.9                    # mixer tail, 12 mA at tt
@@ -107,7 +108,7 @@ DRIVER_MA = 4.22                  # LO driver
 # each way, and the data pair a quarter of it.
 BRANCH_MA = {"tail": GATE_MA, "tail_emitter": GATE_MA, "upper": GATE_MA / 2, "balance": GATE_MA / 2,
              "nand": GATE_MA / 4, "and_output": GATE_MA * 3 / 4, "driver_collector": DRIVER_MA, "out": DRIVER_MA}
-BIAS_MA = 0.6                     # each bias reference
+BIAS_MA = 0.71                    # the largest bias reference, the tail's, at fast_hot
 RAIL_MA = 2 * (GATE_MA + DRIVER_MA + PATH_MA) + 2 * BIAS_MA   # one half of the core
 CORE_MA = 47.2                    # whole core from VCC
 
@@ -379,7 +380,6 @@ def ptap(sheet, x1, y1, x2, y2, net="vss"):
 
 QUAD_NX = size("mixer_path", "xq_switch", "Nx")
 TAIL_NX = size("mixer_tail", "xq_tail_right", "Nx")
-GATE_NX = size("and_gate", "xq_clock", "Nx")
 
 ROW = 11.5                           # emitter rows of the quad
 QUAD_X = 8.5                         # first emitter of the right-hand quad devices
@@ -391,7 +391,7 @@ JUNCTION = 2.6                       # half height of the TopVia1 pad where a li
 FEEDBACK_DX = 13.8                   # R_FB from the quad's first emitter
 BASE_STACK_DX = (15.1, 17.0)         # base to C_LO bottom plate
 CLO_DX = 17.2                        # C_LO from the quad's first emitter
-COLLECTOR_STACK_DX = (10.45, 12.9)   # collector up to the bb lead
+COLLECTOR_STACK_DX = (10.45, 12.9)   # collector up to the baseband riser
 PLATE_GAP = 1.55                     # collector and base plates start this far from the emitter's centre
 COLLECTOR_TOP = 3.8                  # collector plate, 2.25 um of Metal2 for the path's current
 BASE_STACK_Y = (-4.6, 2.6)           # base stack beside C_LO
@@ -404,13 +404,13 @@ DRIVER_X = 30.3                      # LO driver, over its C_LO
 GATE_X = {"xq_clock": 10.3, "xq_clock_bar": 20.3, "xq_data": 40.3, "xq_data_bar": 50.3, "xq_balance": 60.3,
           "xq_tail": 70.3}
 GATE_ORDER = list(GATE_X)
-# channel under the gate row, offset from GATE_Y, with the clock pair 2 um off each other and the data
+# channel under the gate row, offset from GATE_Y
 INPUT_Y = {"sink_bias": -4.2, "upper_bias": -5.0, "data": -5.8, "data_bar": -6.6, "clock": -9.2, "clock_bar": -11.6}
 SHIELD_Y = (-7.8, -10.4)             # VSS between the data and the clock, and between the clock phases
 SHIELD_X = 7.2                       # inner end of the shields, outside the data lines
 INPUT_OF = {"xq_tail": "sink_bias", "xq_clock": "clock", "xq_clock_bar": "clock_bar", "xq_data": "data", "xq_data_bar": "data_bar",
             "xq_balance": "upper_bias"}
-# channel above the gate row: offset of the lower edge, width
+# tracks above the gate row, from the row up
 TRACK_ORDER = ["tail_emitter", "tail", "upper", "balance", "nand", "and_output", "driver_collector", "out"]
 LOAD_Y = 20.0                        # lower heads of the loads
 P_WIRE = 3.0                         # TopMetal1 from the driver to C_LO
@@ -483,10 +483,10 @@ def quad_path(layout):
     # of theirs runs beside the emitter's Metal3; the collector's plate is tall
     # enough for the path's current.
     via1 = quad.collector_plate(top=PLATE_GAP + 1.2, plate_bottom=PLATE_GAP, plate_top=COLLECTOR_TOP, east=end + 1.05)
-    lead = sheet.stack(QUAD_X + COLLECTOR_STACK_DX[0], PLATE_GAP, QUAD_X + COLLECTOR_STACK_DX[1], COLLECTOR_TOP, 2, 4,
+    riser = sheet.stack(QUAD_X + COLLECTOR_STACK_DX[0], PLATE_GAP, QUAD_X + COLLECTOR_STACK_DX[1], COLLECTOR_TOP, 2, 4,
                        "baseband", skip_low=True)
     LEDGER.cuts("baseband", "quad collector", 1, via1, PATH_MA)
-    record("quad collector", "baseband", lead, PATH_MA)
+    record("quad collector", "baseband", riser, PATH_MA)
     LEDGER.wire("baseband", "quad collector plate", 2, COLLECTOR_TOP - PLATE_GAP, PATH_MA)
 
     # base: Metal2 along the device, Metal2 and Metal3 from its end to the C_LO stack
@@ -843,9 +843,9 @@ def channels(top):
 
 
 def baseband(top):
-    """R_BB and C_BB of each path at the north and south edges, the bb leads and the pins at the east edge."""
+    """R_BB and C_BB of each path at the north and south edges, the baseband risers and the east pins."""
     width = size("mixer_path", "xc_baseband", "w")
-    lead = (QUAD_X + COLLECTOR_STACK_DX[0], QUAD_X + COLLECTOR_STACK_DX[1])
+    riser = (QUAD_X + COLLECTOR_STACK_DX[0], QUAD_X + COLLECTOR_STACK_DX[1])
     r_width, r_length = size("mixer_path", "xr_baseband", "w"), size("mixer_path", "xr_baseband", "l")
     pins = {"bip": CBB_Y + width / 2, "bqp": CBB_Y + width + 3.4, "bqn": -(CBB_Y + width / 2),
             "bin": -(CBB_Y + width + 3.4)}
@@ -853,26 +853,26 @@ def baseband(top):
         up = trans.disp.y > 0
         sign = 1 if up else -1
         side = 1 if (trans * db.DPoint(QUAD_X, 0)).x > 0 else -1
-        x1, x2 = sorted([side * lead[0], side * lead[1]])
+        x1, x2 = sorted([side * riser[0], side * riser[1]])
         start = trans.disp.y + 1.8
         plate_near = sign * (CBB_Y + 2.0)
         top.rect(4, x1, start, x2, plate_near + sign * 1.0, port)
 
-        # C_BB above the rails, bottom plate on the lead
+        # C_BB above the rails, bottom plate on the riser
         cbb_x = 8.0 if side > 0 else -8.0 - width
         cbb_y = CBB_Y + 1.0 if up else -CBB_Y - 1.0 - width
         Mim(top, cbb_x, cbb_y, width, width, ("vcc", port))
         found = top.stack(x1, plate_near - 1.0, x2, plate_near + 1.0, 4, 5, port)
         if phase == "p0":
-            LEDGER.wire(port, "bb lead", 4, x2 - x1, PATH_MA)
-            record("bb lead to C_BB", port, found, PATH_MA)
+            LEDGER.wire(port, "baseband riser", 4, x2 - x1, PATH_MA)
+            record("baseband riser to C_BB", port, found, PATH_MA)
         rail = VCC_RAIL if up else (-VCC_RAIL[1], -VCC_RAIL[0])
         if up:
             top.rect(TOP1, cbb_x + 0.08, rail[0], cbb_x + width - 0.08, cbb_y + 1.0, "vcc")
         else:
             top.rect(TOP1, cbb_x + 0.08, cbb_y + width - 1.0, cbb_x + width - 0.08, rail[1], "vcc")
 
-        # R_BB beside the lead, from the rail down to the lead
+        # R_BB beside the riser, from the rail down to it
         r_x = x1 - 0.8 - r_width if side > 0 else x2 + 0.8
         r_y = GATE_Y + LOAD_Y if up else -(GATE_Y + LOAD_Y) - r_length
         resistor = Resistor(top, r_x, r_y, r_width, r_length, (port, "vcc") if up else ("vcc", port))
@@ -883,7 +883,7 @@ def baseband(top):
         found = top.stack(x1, box.bottom - 0.05, x2, box.top + 1.6, 2, 4, port)
         if phase == "p0":
             LEDGER.cuts(port, "R_BB head", 1, count, PATH_MA)
-            record("R_BB to the lead", port, found, PATH_MA)
+            record("R_BB to the riser", port, found, PATH_MA)
         count, box = resistor.head(near)
         y1, y2 = (box.bottom, rail[1]) if up else (rail[0], box.top)
         top.rect(2, box.left, y1, box.right, y2, "vcc")
@@ -991,7 +991,8 @@ def band(top):
         width, length = size(cell, name, "w"), size(cell, name, "l")
         resistor = Resistor(top, x, y, width, length, (east, west), turn=90)
         for end, net in [(0, east), (1, west)]:
-            _, box = resistor.head(end)
+            count, box = resistor.head(end)
+            LEDGER.cuts(net, name + " head", 1, count, BIAS_MA)
             cx = box.center().x
             if net in ("vcc", "vss"):
                 target = vcc_y if net == "vcc" else vss_y
@@ -1008,13 +1009,17 @@ def band(top):
     for name, (x, y), nets, (up, down) in [("qref", (44.5, 10.0), ("reference", "reference", "reference_emitter"), (10.75, 8.25)),
                                            ("qsref", (44.5, 17.5), ("sink_bias", "sink_bias", "sink_reference"), (18.25, 15.75))]:
         device = Npn(top, x, y, 1, nets)
-        top.rect(1, x - 2.4, y - 1.26, x - 0.5, y - 1.02, nets[0])
-        top.rect(1, x - 2.4, y - 1.26, x - 1.6, y + 1.25, nets[0])
-        top.rect(1, x - 2.4, y + 1.01, x - 0.5, y + 1.25, nets[0])
-        top.pad(x - 2.0, y, 1, 2, nets[0], half=BIAS_HALF)
+        top.rect(1, x - 2.8, y - 1.26, x - 0.5, y - 1.02, nets[0])
+        top.rect(1, x - 2.8, y - 1.26, x - 1.6, y + 1.25, nets[0])
+        top.rect(1, x - 2.8, y + 1.01, x - 0.5, y + 1.25, nets[0])
+        top.pad(x - 2.2, y, 1, 2, nets[0], half=BIAS_HALF)
+        if name == "qref":
+            LEDGER.wire(nets[0], "reference diode link", 1, 1.2, BIAS_MA)
+            LEDGER.cuts(nets[0], "reference bias pads", 1, 4, BIAS_MA)
+            LEDGER.wire(nets[0], "reference bias lines", 2, BIAS_WIDTH, BIAS_MA)
         top.rect(2, device.left, y - 0.785, device.right + 0.9, y + 0.77, nets[2])
-        top.vline(2, x - 2.0, y, up, nets[0], width=BIAS_WIDTH)
-        jog(top, x - 2.0, up, nets[0])
+        top.vline(2, x - 2.2, y, up, nets[0], width=BIAS_WIDTH)
+        jog(top, x - 2.2, up, nets[0])
         ex = device.right + 0.5
         top.vline(2, ex, y, down, nets[2], width=BIAS_WIDTH)
         jog(top, ex, down, nets[2])
