@@ -404,8 +404,10 @@ dominates at 10 GHz (about 0.016 dB a fF). The redraw therefore keeps the collec
 0.78 um off the emitter strip, takes the emitter's Metal3 to Metal5 over the strip alone, and
 keeps the tail's emitter plate 1.2 um under its collector stack. That took the star from 111 to
 119 fF, in the first redrawn versions, to 79 fF, against 64.6 fF on the first drawing, whose 27 ohm in
-series with the port and 65 ohm with each C_LO the extraction does not show. core10g at tt gives
-@@C10@@ on the redrawn core.
+series with the port and 65 ohm with each C_LO the extraction does not show. On the redrawn core
+core10g gives 3.82 mV of tone on I at tt, 0.26 dB under the first drawing's 3.93 mV, and 57.3,
+69.5 and 72.7 dB of image rejection at tt, slow_cold and fast_hot (`signoff run
+signoff/core.toml`).
 
 4.4 Clock and matching
 ----------------------
@@ -486,7 +488,8 @@ One R_BB drawn a third too long moved the I gain by only 0.05 dB (image rejectio
 because the baseband node follows the sampled RF voltage, and 20 fF more on the P0 wire gave
 43.1 dB. No plausible slip of a resistor or a wire pulls the row under 30 dB, so the planted fault
 is a wrong connection: the data inputs of the P270 gate swapped in the script's phase table. DRC
-stays clean, LVS fails, and core_irr falls at every corner (@@FAULT@@).
+stays clean, LVS fails, and core_irr falls to 0 dB at every corner (`signoff run signoff/core.toml`
+on the redrawn core).
 
 5. Crossed corners
 ==================
