@@ -974,20 +974,43 @@ def jog(sheet, x, y, net, to_x=None):
     sheet.pad(end, y, 2, 3, net, half=BIAS_HALF)
 
 
+# Bias resistors lie along x, each on its own row: device, cell, west and east
+# nets, origin x and row y
+BAND_ROWS = [("xr_upper_bottom", "retimer", "vss", "upper_bias", 82.0, 6.5),
+             ("xr_sink_top", "retimer", "vcc", "sink_bias", 82.0, 9.0),
+             ("xr_reference", "mixer_tail", "vcc", "reference", 62.0, 11.5),
+             ("xr_bias", "mixer_tail", "tail_base", "reference", 82.0, 11.5),
+             ("xr_reference_emitter", "mixer_tail", "vss", "reference_emitter", 82.0, 14.0),
+             ("xr_upper_top", "retimer", "vcc", "upper_bias", 66.0, 16.5),
+             ("xr_sink_reference", "retimer", "vss", "sink_reference", 66.0, 19.0)]
+# Reference diodes west of the rows: device, origin, nets, jog of the diode and of the emitter
+DIODES = [("qref", (44.5, 10.0), ("reference", "reference", "reference_emitter"), (10.75, 8.25)),
+          ("qsref", (44.5, 17.5), ("sink_bias", "sink_bias", "sink_reference"), (18.25, 15.75))]
+# Bias capacitors below the band's VCC: device, cell, lower left x, net, jog of its plate
+CAPS = [("xc_bias", "mixer_tail", 44.0, "tail_base", None), ("xc_upper", "retimer", 68.0, "upper_bias", -7.0),
+        ("xc_sink", "retimer", 82.0, "sink_bias", -6.0)]
+CAP_Y = -20.5
+CAP_VSS = (-13.0, -10.0)             # TopMetal1 from the capacitors' VSS plates to the strap
+BUS_SPAN = (-8.0, 19.5)              # bias buses on Metal2
+TAIL_BASE_TURN = 33.0                # tail_base changes from Metal3 to Metal2 here, west of the ring
+
+
 def band(top):
     """Tail and retimer bias references, their capacitors and the buses that take them out."""
     for net, x in BUS.items():
         if net in ("sink_reference", "reference_emitter", "reference"):
-            top.vline(2, x, -8.0, 19.5, net, width=BIAS_WIDTH)
+            top.vline(2, x, BUS_SPAN[0], BUS_SPAN[1], net, width=BIAS_WIDTH)
+    bias_resistors(top)
+    reference_diodes(top)
+    tail_base_route(top)
+    bias_capacitors(top)
+
+
+def bias_resistors(top):
+    """Each row's resistor with its heads to the band's supplies, to tail_base or to a bus."""
     vcc_y = sum(BAND_VCC) / 2
     vss_y = sum(BAND_VSS) / 2
-
-    # resistors along x, each on its own row: (device, cell, west net, east net, origin x, row y)
-    rows = [("xr_upper_bottom", "retimer", "vss", "upper_bias", 82.0, 6.5), ("xr_sink_top", "retimer", "vcc", "sink_bias", 82.0, 9.0),
-            ("xr_reference", "mixer_tail", "vcc", "reference", 62.0, 11.5), ("xr_bias", "mixer_tail", "tail_base", "reference", 82.0, 11.5),
-            ("xr_reference_emitter", "mixer_tail", "vss", "reference_emitter", 82.0, 14.0), ("xr_upper_top", "retimer", "vcc", "upper_bias", 66.0, 16.5),
-            ("xr_sink_reference", "retimer", "vss", "sink_reference", 66.0, 19.0)]
-    for name, cell, west, east, x, y in rows:
+    for name, cell, west, east, x, y in BAND_ROWS:
         width, length = size(cell, name, "w"), size(cell, name, "l")
         resistor = Resistor(top, x, y, width, length, (east, west), turn=90)
         for end, net in [(0, east), (1, west)]:
@@ -1004,10 +1027,10 @@ def band(top):
             else:
                 jog(top, cx, y + 0.5, net)
 
-    # reference diodes west of the rows
-    # (device, origin, nets, jog of the diode, jog of the emitter)
-    for name, (x, y), nets, (up, down) in [("qref", (44.5, 10.0), ("reference", "reference", "reference_emitter"), (10.75, 8.25)),
-                                           ("qsref", (44.5, 17.5), ("sink_bias", "sink_bias", "sink_reference"), (18.25, 15.75))]:
+
+def reference_diodes(top):
+    """The tail's and the retimer sink's reference diodes, each tied base to collector on Metal1."""
+    for name, (x, y), nets, (up, down) in DIODES:
         device = Npn(top, x, y, 1, nets)
         top.rect(1, x - 2.8, y - 1.26, x - 0.5, y - 1.02, nets[0])
         top.rect(1, x - 2.8, y - 1.26, x - 1.6, y + 1.25, nets[0])
@@ -1024,37 +1047,42 @@ def band(top):
         top.vline(2, ex, y, down, nets[2], width=BIAS_WIDTH)
         jog(top, ex, down, nets[2])
 
-    # btail on Metal3 from the rbias head to the tail, then Metal2 under the tail's emitter plate
-    top.hline(3, BTAIL_Y, 33.0, size_x_of_rbias(), "tail_base")
-    top.pad(33.0, BTAIL_Y, 2, 3, "tail_base")
-    top.hline(2, BTAIL_Y, TAIL_X + 6.0, 33.0, "tail_base")
-    top.pad(TAIL_X + 6.0, BTAIL_Y, 1, 2, "tail_base")
 
-    # bias capacitors: signal on the Metal5 bottom plate, VSS on TopMetal1 to the strap
-    caps = [("xc_bias", "mixer_tail", 44.0, "tail_base"), ("xc_upper", "retimer", 68.0, "upper_bias"), ("xc_sink", "retimer", 82.0, "sink_bias")]
-    for name, cell, x, net in caps:
-        width = size(cell if cell != "mixer_tail" else "mixer_tail", name, "w")
-        Mim(top, x, -20.5, width, width, ("vss", net))
+def tail_base_route(top):
+    """tail_base on Metal3 from the xr_bias head to the ring, then Metal2 under the tail's emitter plate."""
+    x, y = bias_head_x("xr_bias"), BTAIL_Y
+    top.hline(3, y, TAIL_BASE_TURN, x, "tail_base")
+    top.pad(TAIL_BASE_TURN, y, 2, 3, "tail_base")
+    top.hline(2, y, TAIL_X + 6.0, TAIL_BASE_TURN, "tail_base")
+    top.pad(TAIL_X + 6.0, y, 1, 2, "tail_base")
+
+
+def bias_head_x(name):
+    """x of the west head of one of the band's resistors."""
+    _, cell, _, _, x, _ = next(row for row in BAND_ROWS if row[0] == name)
+    return x - size(cell, name, "l") - 0.28
+
+
+def bias_capacitors(top):
+    """Signal on the Metal5 bottom plate, VSS on TopMetal1 to the strap."""
+    for name, cell, x, net, jog_y in CAPS:
+        width = size(cell, name, "w")
+        Mim(top, x, CAP_Y, width, width, ("vss", net))
         cx = x + width / 2
-        top_edge = -20.5 + width + 0.6
-        if net == "tail_base":
+        top_edge = CAP_Y + width + 0.6
+        if jog_y is None:
             top.rect(5, cx - 0.5, top_edge - 0.1, cx + 0.5, 1.3, net)
             top.stack(cx - 0.5, 0.3, cx + 0.5, 1.3, 3, 5, net)
             top.rect(3, cx - 0.5, BTAIL_Y - 0.2, cx + 0.5, 1.3, net)
         else:
-            y = -7.0 if net == "upper_bias" else -6.0
-            top.rect(5, cx - 0.5, top_edge - 0.1, cx + 0.5, y + 0.5, net)
-            top.stack(cx - 0.5, y - 0.5, cx + 0.5, y + 0.5, 3, 5, net)
-            top.hline(3, y, cx, BUS[net], net)
-            top.pad(BUS[net], y, 2, 3, net)
-    top.rect(TOP1, 44.0, -13.0, STRAPS["vss"][1], -10.0, "vss")
-    top.stack(STRAPS["vss"][0], -13.0, STRAPS["vss"][1], -10.0, TOP1, TOP2, "vss")
-    top.rect(TOP2, STRAPS["vss"][0], -13.0, STRAPS["vss"][1], -10.0, "vss")
-
-
-def size_x_of_rbias():
-    """x of the rbias head that takes btail."""
-    return 82.0 - size("mixer_tail", "xr_bias", "l") - 0.28
+            top.rect(5, cx - 0.5, top_edge - 0.1, cx + 0.5, jog_y + 0.5, net)
+            top.stack(cx - 0.5, jog_y - 0.5, cx + 0.5, jog_y + 0.5, 3, 5, net)
+            top.hline(3, jog_y, cx, BUS[net], net)
+            top.pad(BUS[net], jog_y, 2, 3, net)
+    x1, x2 = STRAPS["vss"]
+    top.rect(TOP1, CAPS[0][2], CAP_VSS[0], x2, CAP_VSS[1], "vss")
+    top.stack(x1, CAP_VSS[0], x2, CAP_VSS[1], TOP1, TOP2, "vss")
+    top.rect(TOP2, x1, CAP_VSS[0], x2, CAP_VSS[1], "vss")
 
 
 # --------------------------------------------------------------------------
