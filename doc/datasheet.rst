@@ -210,8 +210,8 @@ configurations side by side and prints signoff/pending. Only SIGNOFF PASS, the l
 list, and no release is cut while a binding row stands there.
 
 Records too long for CI use `make` targets outside sign-off. These are the LO sweep of section 6,
-the 30-sample running-offset run (`make offset10g`) and the block testbenches at the crossed
-corners (`make block`).
+the 30-sample running-offset run on the extracted core and on its schematic (`make offset10g`,
+`make offset10g-schematic`) and the block testbenches at the crossed corners (`make block`).
 
 10. Limitations
 ===============
@@ -222,11 +222,11 @@ revision are the following.
 
 * The noise figure is an estimate from .noise with the switches frozen and scaled by duty. The
   noise bench on the mixer's schematic gives 23.8 dB at tt against the 10 dB of the stretch row
-  nf. The model's noise factor (nf_model_db of the model bench) gives 23.3 to 24.9 dB over the
+  nf. The model's noise factor (nf_model_db of the model bench) gives 23.5 to 25.5 dB over the
   corners. Both are led by the baseband amplifier's input resistors and the trim DAC.
-* Under a 0 dBm blocker 1 GHz out the model loses 1.29 to 1.58 dB of gain against the 1 dB of
+* Under a 0 dBm blocker 1 GHz out the model loses 1.27 to 1.47 dB of gain against the 1 dB of
   the stretch row blocker_0dbm. Under the -5 dBm blocker of the binding row the transistors lose
-  at most 0.39 dB.
+  at most 0.44 dB.
 * At the crossed corner ss, -40 C, 3.6 V (slow_cold_hv), the lo_buffer testbench on the schematic
   (`make block BLOCK=lo_buffer CORNER=slow_cold_hv`) shows the held CKB output follower at
   1.38 V static against the 1.3 V design budget. The hold-stack cascode peaks at 1.45 V with the

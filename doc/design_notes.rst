@@ -578,8 +578,9 @@ only runs made side by side were compared for a design choice.
      - 2.1 min
      - 7 ns at 1 ps, at fast_hot
    * - offset10g
-     - 1.5 min a seed
-     - 8.2 ns transient and two AC points, 30 seeds in 24 min of wall time on two cores
+     - 2.5 min a seed
+     - 8.2 ns transient and two AC points, redrawn core (1.5 min on the first drawing, 1.2 min on
+       the redrawn core's schematic), 30 seeds in about 20 min of wall time on four cores
    * - core10g
      - 0.7 to 0.9 min
      - 15 ns at 1 ps, extracted core with the schematic LO chain and both bbas
@@ -593,8 +594,9 @@ only runs made side by side were compared for a design choice.
      - 1 min a corner
      - chain8g (15 ns at an 8 GHz LO, no DAC or comparator), device, baseband AC, bba decks
    * - model_mc
-     - 1.7 min a sample
-     - offset10g, 256 DAC codes, comparator DC sweeps, 30 samples
+     - about 3 min a sample
+     - offset10g (94% of it), the DAC codes the search tries, comparator DC sweeps, 30 samples;
+       3 samples in 530 s on the first drawing
    * - logic
      - 4 s
      - Icarus, every case at six release phases
@@ -609,7 +611,17 @@ configurations SIGNOFF PASS). The last run, on revision 21698b6, took 1713 s wit
 its receiver rows 844 s and its three faults 841 s. The
 comparator fault reruns model_mc at 30 samples on the two jobs that signoff gives each fault, about
 13 minutes. The core's whole sign-off (DRC, LVS, extraction, core_irr and its fault) ran beside
-them in 223 to 277 s.
+them in 223 to 277 s. A quiet run of revision e882feb took 2547 s: 1242 s of receiver rows and
+1271 s of faults, with the machine mostly idle in the second phase.
+
+With the redrawn core the receiver's sign-off runs with 16 jobs, so that signoff's even share
+among the three faults gives the comparator fault five jobs. The clean-clone run of revision
+8544325 took 2288 s: about 90 s to install, build and run the 213 tests, 1523 s of receiver rows
+and 676 s of faults, with the core's sign-off beside them (DRC 91 s, core_irr 472 s, its fault
+384 s). The rows are bounded by the three lo8g runs (30 ns each), which took 22 to 24 min of wall
+time among the 16 jobs, and the faults by the comparator fault's 30 model_mc samples; the
+30-minute aim is not met. Within model_mc the comparator sweep and the first trim deck run side by
+side on the free cores (spice_run.together), but 94% of a sample is its one offset10g transient.
 
 7. Design failures
 ==================
@@ -827,7 +839,13 @@ the reset edge, and its input range was run from VCC - 0.7 V to VCC - 1.4 V only
 model/ holds the LTI model of the dissertation on HBT N-path receivers (chapters 3.3 and 3.4) with
 the baseband amplifier, the comparator and the trim DAC, one module per quantity. The command bench
 model (benches/model_bench.py) takes every parameter from its own decks at the corner that signoff
-sets, in benches/model/, and prints the model's figures beside the transistors'.
+sets, in benches/model/, and prints the model's figures beside the transistors'. The records of
+this section were made on the first drawing of the core (clean-clone run of revision 21698b6
+unless a run is named). On the redrawn core (clean-clone run of revision 8544325) model_gain reads
+0.12, 0.05 and 0.77 dB at tt, slow_cold and fast_hot, irr_model 30.0 dB at the worst of 30
+samples, offset_i -2.08 to 0.61 mV and offset_q -2.53 to 0.95 mV at 3 sigma, and blocker_0dbm
+1.27 to 1.47 dB; the model's star capacitance follows the extraction (79 fF) and its tail current
+is now the sum of the quad's emitter currents.
 
 .. list-table::
    :header-rows: 1
@@ -1113,7 +1131,8 @@ the devices' present names.
 
 By block the bba gives 43.6 %, the trim DAC 30.1 %, the tail 9.7 %, R_FB 8.9 %, the quad device
 4.5 % and R_BB 2.8 %. The model's noise factor (eq. 3.16 with the bba's input noise, the trim DAC
-on its summing nodes) is 24.9 dB at tt, 1.1 dB above the estimate. Both are led by the baseband.
+on its summing nodes) is 24.9 dB at tt on the first drawing (24.6 dB on the redrawn core), 1.1 dB
+above the estimate. Both are led by the baseband.
 Term by term they differ by more than 3 dB: the estimate counts R_FB 7 dB and base shot noise about
 14 dB higher through gamma = 1, and it takes the tail's noise at 100 MHz in full, which the running
 mixer converts only near the LO and its odd harmonics (there the 600 fF base capacitor holds it to

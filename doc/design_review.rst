@@ -62,7 +62,8 @@ The findings DR1 to DR11 are listed in the table below.
        coupling capacitor. With 2 pF coupling and 300 fF at the port S11 is -6.2 dB.
      - Costs a row
      - Port shunt 150 fF with tail and wiring, coupling 5 pF or more, baseband pole 400 MHz or above.
-     - s11 row at every corner on the extracted core, -10.07 dB at worst (lo8g, slow_cold)
+     - s11 row at every corner on the extracted core, -9.29 dB at worst on the redrawn core (lo8g,
+       slow_cold; -10.07 dB on the first drawing)
    * - DR6
      - The port shows 13 to 21 ohm at 9 GHz, so each baseband node carries 70 to 100 mV at 1 GHz under
        the -5 dBm blocker and an undegenerated bba compresses.
@@ -88,8 +89,8 @@ The findings DR1 to DR11 are listed in the table below.
        then cuts the ON device off.
      - Minor
      - 12 mA kept for the binding row; the 0 dBm row stays a stretch figure.
-     - blocker_loss at slow_cold, 0.39 dB; blocker_0dbm on the model, 1.29 to 1.58 dB (stretch,
-       unmet)
+     - blocker_loss at slow_cold, 0.44 dB on the redrawn core; blocker_0dbm on the model, 1.27 to
+       1.47 dB (stretch, unmet)
    * - DR10
      - With one 10% instance per DAC bit the 30-sample 3 sigma residual has a median near 10 mV.
      - Costs a row
@@ -192,7 +193,8 @@ below.
        puts the model's gain 0.54 dB low.
      - Costs a row
      - The model takes g_m and beta at the ON current.
-     - model_gain at every corner: 0.66, 0.17 and 0.26 dB at tt, slow_cold and fast_hot
+     - model_gain at every corner: 0.12, 0.05 and 0.77 dB at tt, slow_cold and fast_hot on the
+       redrawn core (0.66, 0.17 and 0.26 dB on the first drawing)
        (model bench, extracted core)
    * - DR19
      - The two-stage reset synchroniser moves CALDONE by two CALCLK cycles, past the cal bench's
@@ -223,8 +225,9 @@ below.
      - Minor (stretch row)
      - The model prints its noise factor term by term beside the estimate; a noise redesign is
        later work.
-     - nf (stretch), 23.8 dB at tt on the mixer's schematic; the model's noise factor, 24.9 dB
-       at tt, printed term by term; the method checked on a known case (design notes, section 11)
+     - nf (stretch), 23.8 dB at tt on the mixer's schematic; the model's noise factor, 24.6 dB
+       at tt on the redrawn core (24.9 dB on the first drawing), printed term by term; the method
+       checked on a known case (design notes, section 11)
 
 5. Findings on the built receiver
 =================================

@@ -55,56 +55,60 @@ with the antenna port idle and the new clock settled, after every change of LO f
 ## 3 Results
 
 The core (retimer and mixer) is drawn and extracted, and every RF row runs on the extracted core
-with the other blocks as schematics. The table below gives the worst figure over the three corners
-of each row, on the schematic and on the extracted core, from two runs of `signoff sim` on the
-same netlists. The schematic column is the last run before the layout took over
-(`signoff sim signoff/divqn.toml lo5g lo8g lo10g --corner tt,slow_cold,fast_hot --schematic`),
-whose core is the LVS schematic without the wire estimates. The extracted column is the same
-command without `--schematic`, and the clean-clone run of `.ci/run` (`make test`) on revision
-21698b6 gave the same figures. Power is a typical-corner row. The rows below the function rows come
-from that clean-clone run, except the schematic ripple, which ripple5g gave before the layout.
+with the other blocks as schematics. The core was redrawn so that every wire and via array that
+carries DC stays within the kit's current limits and no RF or LO path adds more than 1 ohm of
+series resistance, with the four quad devices in one orientation, a split tail sink, a shielded
+clock spine and a ptap ring (doc/design_notes.rst, section 4). The table below gives the worst
+figure over the three corners of each row, on the first drawing and on the redrawn core, each from
+a clean-clone run of `.ci/run` (`make test`): revision 21698b6 for the first drawing and revision
+8544325 for the redrawn core. The commits after 8544325 change only documents and the layout
+script's code for the bias references, whose GDS is unchanged. Power is a typical-corner row.
 
-| Row | Limit | Schematic, worst | Extracted core, worst | Where |
+| Row | Limit | First drawing, worst | Redrawn core, worst | Where (redrawn) |
 |---|---|---|---|---|
-| gain_5g | at least 12 dB | 15.10 dB | 14.70 dB | lo5g, fast_hot |
-| gain_10g | at least 12 dB | 14.24 dB | 13.30 dB | lo10g, slow_cold |
-| blocker_loss | at most 1 dB | 0.31 dB | 0.39 dB | lo8g, slow_cold |
-| s11 | at most -7 dB | -11.72 dB | -10.07 dB | lo8g, slow_cold |
-| irr | at least 30 dB | 61.4 dB | 64.3 dB | lo10g, tt |
-| power | at most 260 mW | 218.4 mW | 218.6 mW | lo10g, tt |
+| gain_5g | at least 12 dB | 14.70 dB | 14.49 dB | lo5g, fast_hot |
+| gain_10g | at least 12 dB | 13.30 dB | 13.14 dB | lo10g, slow_cold |
+| blocker_loss | at most 1 dB | 0.39 dB | 0.44 dB | lo8g, slow_cold |
+| s11 | at most -7 dB | -10.07 dB | -9.29 dB | lo8g, slow_cold |
+| irr | at least 30 dB | 64.3 dB | 50.8 dB | lo10g, tt |
+| power | at most 260 mW | 218.6 mW | 218.6 mW | lo10g, tt |
 | vce_max | at most 1.5 V | 1.343 V | 1.343 V | lo10g, slow_cold, xlo_buffer.xqh2n |
 | vce_max_blocker | at most 1.5 V | 1.343 V | 1.343 V | lo8g, slow_cold, xlo_buffer.xqh2n |
-| function_tt, function | at most 10 deg | 0.10 deg | 0.06 deg | lo8g |
-| core_irr | at least 30 dB | | 55.8 dB | core10g, tt (signoff/core.toml) |
-| calibration | at most 6 mV | | 2.64 mV | cal, slow_cold, seed 1 of 3 |
-| cal_ripple (project row) | at most 1 mV | 0.37 mV | 0.36 mV | ripple5g, fast_hot |
-| bba_pm_dm, bba_pm_cm | at least 45 deg | | 81.1, 82.3 deg | bba_loop, fast_hot, holds no core |
-| nf (stretch) | at most 10 dB | 22.6 to 24.7 dB, an estimate | | noise, fast_hot worst (23.8 dB at tt), mixer schematic |
+| function_tt, function | at most 10 deg | 0.06 deg | 0.27 deg | lo8g, tt |
+| core_irr | at least 30 dB | 55.8 dB | 57.3 dB | core10g, tt (signoff/core.toml) |
+| calibration | at most 6 mV | 2.64 mV | 2.00 mV | cal, fast_hot, seed 1 of 3 |
+| cal_ripple (project row) | at most 1 mV | 0.36 mV | 0.36 mV | ripple5g, fast_hot |
+| bba_pm_dm, bba_pm_cm | at least 45 deg | 81.1, 82.3 deg | 81.1, 82.3 deg | bba_loop, fast_hot, holds no core |
+| nf (stretch) | at most 10 dB | 22.6 to 24.7 dB, an estimate | 22.6 to 24.7 dB, an estimate | noise, fast_hot worst (23.8 dB at tt), mixer schematic |
 
 The model's rows come from the model and model_mc benches, whose parameters and transistor
 reference are simulated on the extracted core at the same corner, and the logic's rows from its
-own benches (model at the three corners, model_mc at 30 samples at tt, logic and flow), all from
-the same clean-clone run.
+own benches (model at the three corners, model_mc at 30 samples at tt, logic and flow), from the
+same two clean-clone runs.
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| model_gain | at most 1 dB | 0.66 dB (model 13.37 dB, transistors 14.03 dB) | model, tt; 0.17 and 0.26 dB at slow_cold and fast_hot |
-| irr_model | at least 25 dB | 26.9 dB, worst of 30 samples | model_mc, tt |
-| offset_i, offset_q | within 6 mV at 3 sigma | -2.34 to 0.76 mV, -2.27 to 0.45 mV | model_mc, tt |
-| untrimmed_i, untrimmed_q (reported) | | -63.9 to 96.6 mV, -78.7 to 82.1 mV at 3 sigma | model_mc, tt |
-| blocker_0dbm (stretch) | at most 1 dB | 1.29 to 1.58 dB | model |
-| cal_time | at most 5 us | 0.36 us | logic |
-| logic_bench, logic_reset | no failure, no unknown output | 0, 0 | logic |
-| flow_routed | no violation | 0 | flow |
-| slack_slow, slack_fast | at least 0 ns | 0.372 ns, 0.128 ns (hold) | flow |
+| Row | Limit | First drawing | Redrawn core | Where (redrawn) |
+|---|---|---|---|---|
+| model_gain | at most 1 dB | 0.66 dB | 0.77 dB (model 13.09 dB, transistors 13.86 dB) | model, fast_hot; 0.12 and 0.05 dB at tt and slow_cold |
+| irr_model | at least 25 dB | 26.9 dB, worst of 30 samples | 30.0 dB, worst of 30 samples | model_mc, tt |
+| offset_i, offset_q | within 6 mV at 3 sigma | -2.34 to 0.76 mV, -2.27 to 0.45 mV | -2.08 to 0.61 mV, -2.53 to 0.95 mV | model_mc, tt |
+| untrimmed_i, untrimmed_q (reported) | | -63.9 to 96.6 mV, -78.7 to 82.1 mV at 3 sigma | -74.4 to 88.8 mV, -91.4 to 84.3 mV at 3 sigma | model_mc, tt |
+| blocker_0dbm (stretch) | at most 1 dB | 1.29 to 1.58 dB | 1.27 to 1.47 dB | model |
+| cal_time | at most 5 us | 0.36 us | 0.36 us | logic |
+| logic_bench, logic_reset | no failure, no unknown output | 0, 0 | 0, 0 | logic |
+| flow_routed | no violation | 0 | 0 | flow |
+| slack_slow, slack_fast | at least 0 ns | 0.372 ns, 0.128 ns (hold) | 0.372 ns, 0.128 ns (hold) | flow |
 
-The worst conversion gain of the extracted core lies 0.40 dB (gain_5g) and 0.94 dB (gain_10g) under
-that of its LVS schematic (0.12 dB against the schematic with its wire estimates, core10g), mostly
-through the clock and baseband wiring (doc/design_notes.rst, section 4). The calibration ends 0.35
-us after the release of RSTN, with no LO edge while held. The model meets the transistors' gain
-within 0.7 dB, and the four planted faults each fail their row. The datasheet, doc/datasheet.rst,
-gives every row at every corner; the open items are in signoff/pending, and the whole sign-off of
-both configurations, `make test`, is what CI runs.
+The redrawn core gives 0.1 to 0.2 dB less gain and 0.8 dB less S11 margin than the first drawing
+in these runs, because its wide plates and via arrays add capacitance that the extraction sees,
+mostly 14 fF on the emitter star (79 against 64.6 fF), whereas the first drawing's 27 ohm in
+series with the RF port and about 65 ohm in series with each C_LO are resistance, which the
+capacitance-only extraction does not see. On offset10g at 30 seeds the redrawn core spreads the
+window edges 1.19 times as far as its schematic, summed over the edges, against about twice on
+the first drawing (design notes, section 4.4). The calibration ends 0.36 us after the release of
+RSTN, with no LO edge while held. The model meets the transistors' gain within 0.8 dB, and the
+four planted faults each fail their row. The datasheet, doc/datasheet.rst, gives every row at
+every corner; the open items are in signoff/pending, and the whole sign-off of both
+configurations, `make test`, is what CI runs.
 
 ## 4 Use
 
@@ -134,10 +138,15 @@ under $PDK_ROOT, KLayout with its Python module ($PYTHON_EXE), Magic and Netgen,
 and Yosys with the stock OpenROAD flow scripts at $FLOW_HOME, Python 3 with numpy, matplotlib,
 docutils and pytest, and `signoff`, the sign-off command of this workplace. Only SIGNOFF PASS, the
 last line of `signoff run`, is signed off. The whole `.ci/run` on a clean clone with an empty
-environment and HOME took 1713 s of wall time on 8 cores (revision 21698b6; 1598 s on 45ecd9b
-with the same figures), and both signoff/divqn.toml and signoff/core.toml ended SIGNOFF PASS. Of
-that, the receiver's rows took 844 s and its three planted faults 841 s, the longest being the comparator fault, which reruns
-model_mc at 30 samples on two jobs. The core's whole sign-off ran beside them.
+environment and HOME took 2288 s of wall time on 8 cores (revision 8544325), and both
+signoff/divqn.toml and signoff/core.toml ended SIGNOFF PASS. Of that, the build and the project's
+213 tests took about 90 s, the receiver's rows 1523 s and its three planted faults 676 s; the
+core's whole sign-off ran beside them (DRC 91 s, core_irr 472 s, its fault 384 s). signoff shares its jobs evenly among the faults,
+so the receiver's sign-off runs with 16 jobs on the 8 cores, which gives the comparator fault's
+rerun of model_mc at 30 samples five jobs instead of two. A quiet run of the first drawing on
+revision e882feb with 8 jobs took 2547 s (1242 s of rows and 1271 s of faults). The 30-minute aim
+is still missed: the rows are bounded by the three 30 ns lo8g runs, which took 22 to 24 min of
+wall time beside the others, and the faults by the comparator fault's 30 model_mc samples.
 
 ## 5 Files
 
