@@ -620,8 +620,11 @@ among the three faults gives the comparator fault five jobs. The clean-clone run
 and 676 s of faults, with the core's sign-off beside them (DRC 91 s, core_irr 472 s, its fault
 384 s). The rows are bounded by the three lo8g runs (30 ns each), which took 22 to 24 min of wall
 time among the 16 jobs, and the faults by the comparator fault's 30 model_mc samples; the
-30-minute aim is not met. Within model_mc the comparator sweep and the first trim deck run side by
-side on the free cores (spice_run.together), but 94% of a sample is its one offset10g transient.
+30-minute aim is not met, and cannot be by sharing cores alone: the rows take about 166 CPU-min
+(1242 s on 8 cores in the quiet run) and the fault's 30 samples at about 2.5 min of CPU each at
+least 9 min more, about 31 min even if packed perfectly. Within model_mc the comparator sweep and
+the first trim deck run side by side on the free cores (spice_run.together), but 94% of a sample
+is its one offset10g transient.
 
 7. Design failures
 ==================

@@ -146,7 +146,9 @@ so the receiver's sign-off runs with 16 jobs on the 8 cores, which gives the com
 rerun of model_mc at 30 samples five jobs instead of two. A quiet run of the first drawing on
 revision e882feb with 8 jobs took 2547 s (1242 s of rows and 1271 s of faults). The 30-minute aim
 is still missed: the rows are bounded by the three 30 ns lo8g runs, which took 22 to 24 min of
-wall time beside the others, and the faults by the comparator fault's 30 model_mc samples.
+wall time beside the others, and the faults by the comparator fault's 30 model_mc samples. Even
+packed perfectly the run needs about 31 min: the rows take about 166 CPU-min (1242 s on 8 cores in
+the quiet run), and the fault's 30 samples at about 2.5 min of CPU each at least 9 min more.
 
 ## 5 Files
 
