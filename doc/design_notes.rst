@@ -469,7 +469,7 @@ offset10g-schematic`, tt).
      - 1.27
 
 Summed over these seven edges the redrawn core's sigmas are 1.19 times its schematic's, within the
-1.2 aimed at, but three edges exceed it, the worst being the width of P270 at 1.33 times. The
+1.2 aimed at, but four edges exceed it, the worst being the width of P270 at 1.33 times. The
 first drawing's were about twice its schematic's. The remaining spread comes from the clock's
 own wiring, 36 fF on each phase that the schematic does not have, which slows the clock edges at
 the gates' lower pairs, so that their offsets turn into more time. Two earlier versions of the
