@@ -48,11 +48,11 @@ PATH_LIMIT = 1.0                                                                
 GRID = 0.005
 
 
-def down(value):
+def grid_floor(value):
     return math.floor(value / GRID + 1e-6) * GRID
 
 
-def up(value):
+def grid_ceil(value):
     return math.ceil(value / GRID - 1e-6) * GRID
 
 
@@ -176,7 +176,7 @@ class Sheet:
         self.shapes = []
 
     def rect(self, metal, x1, y1, x2, y2, net):
-        box = db.DBox(down(min(x1, x2)), down(min(y1, y2)), up(max(x1, x2)), up(max(y1, y2)))
+        box = db.DBox(grid_floor(min(x1, x2)), grid_floor(min(y1, y2)), grid_ceil(max(x1, x2)), grid_ceil(max(y1, y2)))
         self.cell.shapes(self.layout.layer(*METALS[metal])).insert(box)
         self.shapes.append((metal, box, net))
         return box
@@ -217,8 +217,8 @@ class Sheet:
 
         def start(low, high, count, step):
             extent = (count - 1) * step + side
-            first = down((low + high - extent) / 2)
-            return first if first >= low - 1e-9 else up((low + high - extent) / 2)
+            first = grid_floor((low + high - extent) / 2)
+            return first if first >= low - 1e-9 else grid_ceil((low + high - extent) / 2)
         step_x, step_y = side + gap_x, side + gap_y
         start_x, start_y = start(x1, x2, across, step_x), start(y1, y2, rows, step_y)
         layer = self.layout.layer(*VIAS[via])
@@ -262,15 +262,16 @@ class Sheet:
             self.shapes.append((metal, box.transformed(trans), nets(net)))
 
 
-def record(where, net, found, current, path=None, vias=None):
-    """Cut counts of one stack into the ledger, as DC and as series resistance."""
+def record(where, net, found, current, vias=None):
+    """Cut counts of one stack into the ledger against its DC current."""
     for via, count in found.items():
-        if vias is not None and via not in vias:
-            continue
-        if current:
+        if vias is None or via in vias:
             LEDGER.cuts(net, where, via, count, current)
-        if path:
-            LEDGER.segment(path, f"{VIA_NAMES[via]} x{count}", CUT_OHMS[via] / count)
+
+
+def cut_terms(found):
+    """Series resistance of each via layer of a stack, as (what, ohms)."""
+    return [(f"{VIA_NAMES[via]} x{count}", CUT_OHMS[via] / count) for via, count in found.items()]
 
 
 # --------------------------------------------------------------------------
@@ -469,14 +470,13 @@ def quad_path(layout):
     # Emitter to the star: Metal3 to Metal5 over the strip alone, so that the star
     # keeps off the base and collector plates beside it, and TopMetal1 at the link.
     via2 = quad.emitter_cuts()
-    plates = sheet.stack(quad.left, -0.785, quad.right, 0.77, 3, 5, "emitter", skip_low=False)
+    plates = sheet.stack(quad.left, -0.785, quad.right, 0.77, 3, 5, "emitter")
     sheet.rect(4, LINK[0], -0.785, quad.left, 0.77, "emitter")
     sheet.rect(5, LINK[0], -0.785, quad.left, 0.77, "emitter")
     top = sheet.stack(LINK[0], -JUNCTION, LINK[1] + 1.6, JUNCTION, 5, TOP1, "emitter", skip_low=True)
     for via, count in [(2, via2), (3, plates[3]), (4, plates[4]), (5, top[5])]:
         LEDGER.cuts("emitter", "quad emitter", via, count, PATH_MA)
-    emitter_path = [(f"{VIA_NAMES[v]} x{n}", CUT_OHMS[v] / n) for v, n in
-                    [(5, top[5]), (4, plates[4]), (3, plates[3]), (2, via2)]]
+    emitter_path = cut_terms({5: top[5], 4: plates[4], 3: plates[3], 2: via2})
     emitter_path.append(("Metal4+Metal5 to the device", squares(5, quad.middle - LINK[1], 2 * 1.555) / 2))
 
     # Collector and base leave on Metal2 alone along the device, so that no plate
@@ -500,7 +500,7 @@ def quad_path(layout):
     base_path = [("Via1 x%d" % via1, CUT_OHMS[1] / via1),
                  ("Metal2 along the device", squares(2, quad.right - quad.left, plate) / 3),
                  ("Metal2+Metal3 to the stack", squares(2, BASE_STACK_DX[0] + QUAD_X - quad.right, 2 * plate))]
-    base_path += [(f"{VIA_NAMES[v]} x{n}", CUT_OHMS[v] / n) for v, n in stack.items()]
+    base_path += cut_terms(stack)
 
     # feedback resistor between the plates
     feedback = Resistor(sheet, end, -1.85, size("mixer_feedback", "xr_feedback", "w"),
@@ -582,8 +582,7 @@ def gate(layout):
     x1 = QUAD_X + CLO_DX + size("mixer_path", "xc_lo", "w") / 2 - P_WIRE / 2
     wire_bottom = ROW + size("mixer_path", "xc_lo", "l") / 2 - 0.75
     sheet.rect(TOP1, x1, wire_bottom, x1 + P_WIRE, y0, "out")
-    p_path = [("Via2 on the emitter x%d" % emitter_cuts["xq_driver"], CUT_OHMS[2] / emitter_cuts["xq_driver"])]
-    p_path += [(f"{VIA_NAMES[v]} x{n}", CUT_OHMS[v] / n) for v, n in p_stack.items()]
+    p_path = cut_terms({2: emitter_cuts["xq_driver"]}) + cut_terms(p_stack)
     p_path.append(("TopMetal1 to C_LO", squares(TOP1, y0 - 2.6 - wire_bottom, P_WIRE)))
 
     # loads above the tracks, each with its riser down to its track and up to its rail
@@ -665,7 +664,6 @@ def tail_half(sheet, side):
     link = (LINK[0], LINK[1]) if sign > 0 else (-LINK[1], -LINK[0])
     inner_x = link[0] if sign > 0 else link[1]
     top = sheet.stack(min(inner_x, tail.left), 0.6, max(inner_x, tail.right), 3.8, 5, TOP1, "emitter", skip_low=True)
-    sheet.rect(5, tail.left, PLATE_GAP, tail.right, 3.4, "emitter")
     if side == "right":
         LEDGER.cuts("emitter", "tail half collector", 1, via1, HALF_MA)
         record("tail half collector", "emitter", found, HALF_MA)
