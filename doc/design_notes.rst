@@ -785,6 +785,12 @@ The failures met in this first cut are listed below with their cause and fix.
     to the emitter star: 111 to 119 fF against 64.6 fF, from Metal4 and Metal5 plates over the
     quad devices and collector and base plates 0.24 um from the emitter strip. With the plates
     moved off the strip the star is 79 fF (section 4.3).
+41. The first deck that make offset10g-schematic wrote under build/ kept offset10g's ../circuits
+    includes, which signoff could not find from there; the sed that renames the base probes now
+    rewrites the includes too.
+42. The layout script's first cut arrays applied the Via1 to Via4 array rule to TopVia1 too, which
+    has no such rule, and held the star's junctions to 15 cuts instead of 20 (0.147 against
+    0.110 ohm); the rule now applies to Via1 to Via4 only.
 
 8. Block figures
 ================
