@@ -616,7 +616,8 @@ them in 223 to 277 s. A quiet run of revision e882feb took 2547 s: 1242 s of rec
 
 With the redrawn core the receiver's sign-off runs with 16 jobs, so that signoff's even share
 among the three faults gives the comparator fault five jobs. The clean-clone run of revision
-8544325 took 2288 s: about 90 s to install, build and run the 213 tests, 1523 s of receiver rows
+8544325 took 2288 s (a second, on 8bb1890, 2352 s with the same figures): about 90 s to install,
+build and run the 213 tests, 1523 s of receiver rows
 and 676 s of faults, with the core's sign-off beside them (DRC 91 s, core_irr 472 s, its fault
 384 s). The rows are bounded by the three lo8g runs (30 ns each), which took 22 to 24 min of wall
 time among the 16 jobs, and the faults by the comparator fault's 30 model_mc samples; the

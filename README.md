@@ -138,7 +138,7 @@ under $PDK_ROOT, KLayout with its Python module ($PYTHON_EXE), Magic and Netgen,
 and Yosys with the stock OpenROAD flow scripts at $FLOW_HOME, Python 3 with numpy, matplotlib,
 docutils and pytest, and `signoff`, the sign-off command of this workplace. Only SIGNOFF PASS, the
 last line of `signoff run`, is signed off. The whole `.ci/run` on a clean clone with an empty
-environment and HOME took 2288 s of wall time on 8 cores (revision 8544325), and both
+environment and HOME took 2288 s of wall time on 8 cores (revision 8544325; 2352 s on 8bb1890 with the same figures), and both
 signoff/divqn.toml and signoff/core.toml ended SIGNOFF PASS. Of that, the build and the project's
 213 tests took about 90 s, the receiver's rows 1523 s and its three planted faults 676 s; the
 core's whole sign-off ran beside them (DRC 91 s, core_irr 472 s, its fault 384 s). signoff shares its jobs evenly among the faults,
