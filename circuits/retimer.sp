@@ -43,12 +43,18 @@ xr_upper_bottom  upper_bias       vss            vss rppd w=1u l=32.8u          
 xc_upper         vss              upper_bias     cap_cmim w=12u l=12u
 
 * tail bias
-* The base tracks V_BE + 0.28 (VCC - V_BE), so the tails keep headroom at
-* slow_cold and stay under 1.3 V at fast_hot.
-xr_sink_top      vcc              sink_bias      vss rppd w=1u l=27.4u            ; 7.1 kohm
-xq_sink_reference sink_bias       sink_bias      sink_reference vss npn13G2 Nx=1
-xr_sink_reference sink_reference  vss            vss rppd w=1u l=10u              ; 2.65 kohm
-xc_sink          vss              sink_bias      cap_cmim w=12u l=12u
+* A shunt reference holds the sink bases at one V_BE plus 6.4 times the Delta
+* V_BE across xr_delta, so the tail current and the pulse swing grow with
+* absolute temperature, as v_T does, and hardly move with VCC. It is fed by a
+* resistor, so it needs no start-up.
+xr_sink_feed      vcc              sink_bias      vss rppd w=1u l=6.27u            ; 1.7 kohm, 1.1 mA at tt, at least 0.18 mA left in the shunt at 3.0 V
+xq_sink_shunt     sink_bias        ptat_collector vss            vss npn13G2 Nx=1
+xr_ptat           sink_bias        ptat_collector vss rppd w=1u l=21.73u           ; 5.7 kohm, 0.59 V across the tail resistors at tt
+xq_ptat           ptat_collector   ptat_base      ptat_emitter   vss npn13G2 Nx=8   ; eight times the diode's area
+xr_delta          ptat_emitter     vss            vss rppd w=1u l=3.19u            ; 900 ohm, 0.11 mA from 0.1 V of Delta V_BE
+xq_ptat_diode     ptat_base        ptat_base      vss            vss npn13G2 Nx=1
+xr_diode_feed     sink_bias        ptat_base      vss rppd w=1u l=5.885u           ; 1.6 kohm, 0.4 mA, four times the Delta V_BE device's current
+xc_sink           vss              sink_bias      cap_cmim w=12u l=12u
 
 * wires
 cw_ck   ck     vss 20f
