@@ -47,7 +47,7 @@ xc_upper         vss              upper_bias     cap_cmim w=12u l=12u
 * V_BE across xr_delta, so the tail current and the pulse swing grow with
 * absolute temperature, as v_T does, and hardly move with VCC. It is fed by a
 * resistor, so it needs no start-up.
-xr_sink_feed      vcc              sink_bias      vss rppd w=1u l=6.27u            ; 1.7 kohm, 1.1 mA at tt, at least 0.18 mA left in the shunt at 3.0 V
+xr_sink_feed      vcc              sink_bias      vss rppd w=2u l=12.75u           ; 1.7 kohm, 1.1 mA at tt, at least 0.18 mA left in the shunt at 3.0 V
 xq_sink_shunt     sink_bias        ptat_collector vss            vss npn13G2 Nx=1
 xr_ptat           sink_bias        ptat_collector vss rppd w=1u l=21.73u           ; 5.7 kohm, 0.59 V across the tail resistors at tt
 xq_ptat           ptat_collector   ptat_base      ptat_emitter   vss npn13G2 Nx=8   ; eight times the diode's area
