@@ -10,8 +10,11 @@ lo5g: whole receiver at a 5 GHz LO
 
 vtone   rf_s   0      sin(0 {tone} {flo+100meg})
 
+* The trapezoidal rule at 1 ps has converged on the tone (halving the step
+* moves the gain by at most 0.03 dB), where gear at 1 ps reads it 0.1 dB low.
 .control
 set num_threads=1
+option method=trap
 set wr_singlescale
 set wr_vecnames
 tran 1p 15n 0 1p

@@ -13,8 +13,11 @@ lo8g: whole receiver at an 8 GHz LO, then with a -5 dBm blocker at 9 GHz
 vtone   tone_s 0      sin(0 {tone} {flo+100meg})
 vblock  rf_s   tone_s sin(0 {blocker} {fblocker} 15n)
 
+* The trapezoidal rule at 1 ps has converged on the tone (halving the step
+* moves the gain by at most 0.03 dB), where gear at 1 ps reads it 0.1 dB low.
 .control
 set num_threads=1
+option method=trap
 set wr_singlescale
 set wr_vecnames
 tran 1p 30n 0 1p
