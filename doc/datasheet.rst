@@ -111,6 +111,11 @@ Typical is the tt figure, or for a mismatch row the mean of its samples at tt. F
 bounds. A row is "met" when every value lies within its limit, and "partly measured" when a corner
 or sample that the row names has no value. Stretch rows gate nothing.
 
+A row with conditions of its own, such as a hot die at the lowest supplies, is judged at every
+corner with those conditions moved, and its conditions column says them, as in "(at 85 C, VCC
+3.0 V, VDDL 1.08 V)". Its typical is the tt figure at those conditions, and it is partly measured
+when a corner lacks a value at any of them.
+
 The source follows the netlist column that signoff writes. "layout" is shown as extracted layout,
 and means that every cell was simulated from its extracted layout. "schematic" means that at least
 one cell was simulated from its schematic; where the bench also holds the drawn core, found from

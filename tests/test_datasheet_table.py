@@ -15,6 +15,7 @@ import datasheet_table  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "datasheet"
 CONFIG = CASES / "config.toml"
+AT_CONFIG = CASES / "at.toml"
 HEADER = "row,where,value,unit,netlist\n"
 
 
@@ -23,8 +24,8 @@ def at_root(monkeypatch):
     monkeypatch.chdir(ROOT)
 
 
-def table(*value_files):
-    rows = datasheet_table.configuration_table(CONFIG, list(value_files), ".")
+def table(*value_files, config=CONFIG):
+    rows = datasheet_table.configuration_table(config, list(value_files), ".")
     return {cells[0]: dict(zip(datasheet_table.COLUMNS, cells)) for cells in rows}
 
 
@@ -121,6 +122,95 @@ def test_two_value_files_add_up(tmp_path):
     second.write_text(HEADER + "power,tt,218.6,mW,schematic\n")
     with pytest.raises(datasheet_table.BadInput):
         table(first, second)
+
+
+# --------------------------------------------------------------------------
+# Rows with conditions of their own
+# --------------------------------------------------------------------------
+
+def test_places_with_conditions():
+    names = ["tt", "slow_cold", "fast_hot"]
+    place = datasheet_table.parse_where("v.csv", 2, "slow_cold temp=85.0 vdd=3.0 vddl=1.08", names)
+    assert (place["corner"], place["conditions"]) == ("slow_cold", {"temp": 85.0, "vdd": 3.0, "vddl": 1.08})
+    place = datasheet_table.parse_where("v.csv", 2, "tt temp=-40.0 sample 7", names)
+    assert (place["conditions"], place["sample"]) == ({"temp": -40.0}, 7)
+    place = datasheet_table.parse_where("v.csv", 2, "tt vdd=3.6, 3sigma of 30 samples", names)
+    assert (place["conditions"], place["statistic"], place["count"]) == ({"vdd": 3.6}, "3sigma", 30)
+    assert datasheet_table.parse_where("v.csv", 2, "fast_hot", names)["conditions"] == {}
+
+
+def test_at_row_minimum_typical_maximum():
+    rows = table(CASES / "at_values.csv", config=AT_CONFIG)
+    assert (rows["gain_hot"]["Minimum"], rows["gain_hot"]["Typical"], rows["gain_hot"]["Maximum"]) == \
+        ("10.68", "11.83", "12.41")
+    assert rows["gain_hot"]["Status"] == "unmet"
+    assert rows["gain_hot"]["Conditions"] == \
+        "conversion gain, hot die at the lowest supplies (at 85 C, VCC 3.0 V, VDDL 1.08 V)"
+    assert rows["gain"]["Conditions"] == "conversion gain"
+
+
+def test_at_row_line_order_does_not_matter():
+    assert table(CASES / "at_values.csv", config=AT_CONFIG) == table(CASES / "at_values_reversed.csv", config=AT_CONFIG)
+
+
+def test_at_list_with_a_combination_missing(tmp_path):
+    rows = table(CASES / "at_values.csv", config=AT_CONFIG)
+    picked = rows["gain_two_temps"]
+    assert (picked["Minimum"], picked["Typical"], picked["Maximum"]) == ("12.1", "13.5", "15.6")
+    assert picked["Status"] == "met, partly measured"
+    assert picked["Conditions"] == "conversion gain at the lowest VCC (at -40 and 85 C, VCC 3.0 V)"
+
+    # the missing combination added
+    lines = (CASES / "at_values.csv").read_text().split("\n", 1)[1]
+    path = write_values(tmp_path, lines + "gain_two_temps,fast_hot temp=85.0 vdd=3.0,14.9,dB,schematic\n")
+    assert table(path, config=AT_CONFIG)["gain_two_temps"]["Status"] == "met"
+
+
+def test_at_row_at_one_corner():
+    rows = table(CASES / "at_values.csv", config=AT_CONFIG)
+    assert rows["power_hot"]["Conditions"] == "power, hot die (tt only, at 85 C, cload 5e-13)"
+    assert (rows["power_hot"]["Typical"], rows["power_hot"]["Status"]) == ("230.5", "met")
+
+
+@pytest.mark.parametrize("values", [
+    "gain,tt temp=85.0,14,dB,schematic\n",
+    "gain_hot,tt,11.83,dB,schematic\n",
+    "gain_hot,tt temp=85.0 vdd=3.0,11.83,dB,schematic\n",
+    "gain_hot,tt temp=27.0 vdd=3.0 vddl=1.08,11.83,dB,schematic\n",
+    "gain_hot,tt temp=85.0 vdd=3.0 vddl=1.2,11.83,dB,schematic\n",
+    "gain_hot,tt temp=85.0 vdd=3.0 vddl=1.08 flo=5e9,11.83,dB,schematic\n",
+    "gain_two_temps,tt temp=27.0 vdd=3.0,14,dB,schematic\n",
+])
+def test_conditions_not_of_the_row_fail(tmp_path, values):
+    name, where = values.split(",")[:2]
+    with pytest.raises(datasheet_table.BadInput, match=f"row {name} is not run at '{where}'"):
+        table(write_values(tmp_path, values), config=AT_CONFIG)
+
+
+@pytest.mark.parametrize("values", [
+    "gain_hot,tt temp=,11.83,dB,schematic\n",
+    "gain_hot,tt temp=abc,11.83,dB,schematic\n",
+    "gain_hot,tt temp=nan vdd=3.0 vddl=1.08,11.83,dB,schematic\n",
+    "gain_hot,tt temp=85.0=1 vdd=3.0 vddl=1.08,11.83,dB,schematic\n",
+    "gain_hot,tt =85.0 vdd=3.0 vddl=1.08,11.83,dB,schematic\n",
+    "gain_hot,tt temp=85.0 temp=85.0 vdd=3.0 vddl=1.08,11.83,dB,schematic\n",
+    "gain_hot,tt temp 85.0 vdd=3.0 vddl=1.08,11.83,dB,schematic\n",
+    "gain_hot,tt  temp=85.0 vdd=3.0 vddl=1.08,11.83,dB,schematic\n",
+    "gain_hot,hot temp=85.0 vdd=3.0 vddl=1.08,11.83,dB,schematic\n",
+    "gain_hot,tt temp=85 vdd=3 vddl=1.08,11.83,dB,schematic\n"
+    "gain_hot,tt temp=85.0 vdd=3.0 vddl=1.08,11.9,dB,schematic\n",
+])
+def test_garbled_conditions_fail(tmp_path, values):
+    with pytest.raises(datasheet_table.BadInput):
+        table(write_values(tmp_path, values), config=AT_CONFIG)
+
+
+@pytest.mark.parametrize("at", ['{temp = "hot"}', "{temp = []}", "{temp = [85, true]}", '"85"'])
+def test_garbled_at_fails(tmp_path, at):
+    config = tmp_path / "config.toml"
+    config.write_text(AT_CONFIG.read_text().replace("at     = {temp = 85, vdd = 3.0, vddl = 1.08}", f"at = {at}"))
+    with pytest.raises(datasheet_table.BadInput, match="gain_hot"):
+        datasheet_table.configuration_table(config, [CASES / "at_values.csv"], ".")
 
 
 # --------------------------------------------------------------------------

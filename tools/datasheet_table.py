@@ -6,6 +6,7 @@
 
 import argparse
 import csv
+import itertools
 import math
 import re
 import shlex
@@ -30,6 +31,13 @@ MODEL_BENCHES = {"model", "model_mc"}
 
 # values for each statistic, the mean less and plus 3 sigma
 STATISTIC_VALUES = {"3sigma": 2}
+
+# conditions of an 'at' row in the datasheet's words and units, in the order it says them
+CONDITION_WORDS = {
+    "temp": ("", "C"),
+    "vdd": ("VCC ", "V"),
+    "vddl": ("VDDL ", "V"),
+}
 
 
 # --------------------------------------------------------------------------
@@ -75,6 +83,7 @@ def read_config(path, root, seen=None):
         for key in ("name", "figure"):
             if key not in row:
                 raise BadInput(f"{path}: a [[spec]] row has no {key}")
+        check_at(path, row)
         rows.append(dict(row, config=str(path)))
 
     names = [row["name"] for row in rows]
@@ -82,6 +91,31 @@ def read_config(path, root, seen=None):
         if names.count(name) > 1:
             raise BadInput(f"{path}: row {name} is given twice")
     return corners, rows
+
+
+def check_at(path, row):
+    at = row.get("at", {})
+    if not isinstance(at, dict):
+        raise BadInput(f"{path}: row {row['name']} has an 'at' that is not a table")
+    for name, value in at.items():
+        values = value if isinstance(value, list) else [value]
+        if not values or not all(is_number(one) for one in values):
+            raise BadInput(f"{path}: row {row['name']} has at.{name} = {value!r}, not a number or a list of numbers")
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def row_at(row):
+    """The row's 'at' values by name, as signoff writes the names, each a list."""
+    return {name.lower(): value if isinstance(value, list) else [value] for name, value in row.get("at", {}).items()}
+
+
+def row_conditions(row):
+    """Every combination of the row's 'at' values, one dictionary each; one empty for a plain row."""
+    at = row_at(row)
+    return [{name: float(value) for name, value in zip(at, values)} for values in itertools.product(*at.values())]
 
 
 def drawn_benches(path, root):
@@ -121,15 +155,28 @@ def deck_text(path, seen):
 # --------------------------------------------------------------------------
 
 def parse_where(path, number, where, corner_names):
-    """Corner, sample number and statistic of a 'where' field."""
-    match = re.fullmatch(r"(\S+)(?: sample (\d+)|, (\S+) of (\d+) samples)?", where)
+    """Corner, conditions, sample number and statistic of a 'where' field."""
+    match = re.fullmatch(r"(\S+)((?: [^\s=]+=[^\s,]*)*)(?: sample (\d+)|, (\S+) of (\d+) samples)?", where)
     if not match or match[1] not in corner_names:
         raise BadInput(f"{path}:{number}: unknown place {where!r}")
-    corner, sample, statistic, count = match.groups()
+    corner, changes, sample, statistic, count = match.groups()
     if statistic is not None and statistic not in STATISTIC_VALUES:
         raise BadInput(f"{path}:{number}: unknown statistic {statistic!r}")
+
+    conditions = {}
+    for change in changes.split():
+        name, _, text = change.partition("=")
+        try:
+            value = float(text)
+        except ValueError:
+            value = None
+        if value is None or not math.isfinite(value) or not re.fullmatch(r"[A-Za-z]\w*", name) or name in conditions:
+            raise BadInput(f"{path}:{number}: garbled condition {change!r} in {where!r}")
+        conditions[name] = value
+
     return {
         "corner": corner,
+        "conditions": conditions,
         "sample": int(sample) if sample else None,
         "statistic": statistic,
         "count": int(count) if count else None,
@@ -165,6 +212,8 @@ def read_values(path, rows, corner_names):
         if netlist not in SOURCES:
             raise BadInput(f"{path}:{number}: unknown netlist {netlist!r}")
         entry = parse_where(path, number, where, corner_names)
+        if entry["conditions"] not in row_conditions(known[name]):
+            raise BadInput(f"{path}:{number}: row {name} is not run at {where!r}")
         entry.update(where=where, value=value, netlist=netlist)
         values.setdefault(name, []).append(entry)
 
@@ -174,14 +223,17 @@ def read_values(path, rows, corner_names):
 
 
 def check_places(path, name, entries):
+    # places are told apart by what they mean, as 85 and 85.0 are one temperature
     places = {}
     for entry in entries:
-        places.setdefault(entry["where"], []).append(entry)
-    for where, group in places.items():
+        place = (entry["corner"], tuple(sorted(entry["conditions"].items())),
+                 entry["sample"], entry["statistic"], entry["count"])
+        places.setdefault(place, []).append(entry)
+    for group in places.values():
         statistic = group[0]["statistic"]
         expected = STATISTIC_VALUES[statistic] if statistic else 1
         if len(group) != expected:
-            raise BadInput(f"{path}: row {name} has {len(group)} values at {where!r}, not {expected}")
+            raise BadInput(f"{path}: row {name} has {len(group)} values at {group[0]['where']!r}, not {expected}")
 
 
 # --------------------------------------------------------------------------
@@ -218,16 +270,33 @@ def row_corners(row, corner_names):
     return row.get("corners", default)
 
 
+def condition_text(name, values):
+    words, unit = CONDITION_WORDS.get(name, (name + " ", ""))
+    numbers = [f"{value:g}" if unit != "V" else str(float(value)) for value in values]
+    listed = numbers[0] if len(numbers) == 1 else ", ".join(numbers[:-1]) + " and " + numbers[-1]
+    return f"{words}{listed} {unit}".rstrip()
+
+
 def conditions_text(row, corner_names):
-    text = row.get("about", "")
+    notes = []
     corners = row_corners(row, corner_names)
     if set(corners) != set(corner_names):
-        text += f" ({', '.join(corners)} only)"
+        notes.append(f"{', '.join(corners)} only")
+
+    # temperature and supplies first
+    at = row_at(row)
+    names = [name for name in CONDITION_WORDS if name in at] + [name for name in at if name not in CONDITION_WORDS]
+    if names:
+        notes.append("at " + ", ".join(condition_text(name, at[name]) for name in names))
+
+    text = row.get("about", "")
+    if notes:
+        text += f" ({', '.join(notes)})"
     return text
 
 
 def typical(entries):
-    """The tt figure, or for mismatch samples their mean at tt."""
+    """The tt figure, or for mismatch samples or several conditions their mean at tt."""
     at_tt = [entry for entry in entries if entry["corner"] == "tt"]
     if not at_tt:
         return None
@@ -235,11 +304,11 @@ def typical(entries):
 
 
 def complete(row, entries, corner_names):
-    """Whether every corner and sample that the row names has a value."""
+    """Whether every corner, condition and sample that the row names has a value."""
     samples = row.get("samples")
     statistic = row.get("statistic")
-    for corner in row_corners(row, corner_names):
-        here = [entry for entry in entries if entry["corner"] == corner]
+    for corner, conditions in itertools.product(row_corners(row, corner_names), row_conditions(row)):
+        here = [entry for entry in entries if entry["corner"] == corner and entry["conditions"] == conditions]
         if not samples:
             found = any(entry["sample"] is None and entry["statistic"] is None for entry in here)
         elif statistic:
