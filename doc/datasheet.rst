@@ -51,7 +51,8 @@ Port            Direction  Domain  Function
 ==============  =========  ======  ===========================================================
 RF              in         VCC     Antenna port, 50 ohm, AC-coupled on chip through 5.2 pF
 CLKP, CLKN      in         VCC     Clock at 2 fLO (10 to 20 GHz), 100 ohm differential, AC-coupled
-LOHOLD          in         VDDL    High holds the LO static and presets the divider (S low)
+LOHOLD          in         VDDL    High holds the LO static and presets the divider (S low).
+                                   Raised only while the clock at CLKP and CLKN is stopped
 IP, IN, QP, QN  out        VCC     Baseband outputs, each rated to drive 0.5 pF
 CALCLK          in         VDDL    Calibration clock, 50 MHz
 RSTN            in         VDDL    Reset, active low, and the offset search starts when it rises
@@ -63,7 +64,10 @@ VSS             supply             Ground
 
 LOHOLD drives MOS gates only and draws no DC current. When high, it unbalances the lo_buffer input
 by 0.33 to 0.45 V over the corners (held operating point of the lo_buffer block testbench, design
-notes, section 1), so the divider keeps one state and the retimer is static.
+notes, section 1) and presets the divider, so that with the clock stopped the divider keeps one
+state and the retimer is static. LOHOLD is raised only while the clock at CLKP and CLKN is
+stopped, because with the clock running the retimer keeps pulsing and an lo_buffer input follower
+exceeds the 1.5 V V_CE limit at the slow corners.
 
 4. Operating conditions
 =======================
@@ -157,14 +161,17 @@ the row cal_time in section 5.
 
 RSTN must rise with the antenna port idle, the clock running at the LO frequency of use and
 LOHOLD low, because the offset to cancel is the one with the LO running. The offset follows the LO
-window widths and scales with the LO frequency, so the trim holds for one LO frequency only. RSTN
-must be pulsed again, with the antenna idle and the new clock settled, after every change of LO
-frequency. The comparator input filters need about 20 ns to settle after the clock starts.
+window widths and scales with the LO frequency, so the trim holds for one LO frequency only. The
+trim is also found at the supply voltages and die temperature of the search and is not tracked.
+RSTN must be pulsed again, with the antenna idle, after every change of VCC, VDDL or die
+temperature, and after every change of LO frequency once the new clock has settled. The comparator
+input filters need about 20 ns to settle after the clock starts.
 
-LOHOLD high holds the LO static. The whole-receiver calibration bench on transistors (cal, row
-calibration) runs with LOHOLD high, so that it needs no picosecond time steps. The offset that the
-running LO adds is taken by the model from the offset10g bench, and the model's search acts on the
-sum (rows offset_i and offset_q).
+With the clock at CLKP and CLKN stopped, LOHOLD high holds the LO static (section 3). The
+whole-receiver calibration bench on transistors (cal, row calibration) runs with LOHOLD high and
+the clock pins idle, so that it needs no picosecond time steps. The offset that the running LO adds
+is taken by the model from the offset10g bench, and the model's search acts on the sum (rows
+offset_i and offset_q).
 
 8. Layout
 =========
@@ -237,7 +244,11 @@ revision are the following.
   are model figures, with parameters from transistor benches at tt. The model takes the I and Q
   windows from the simulated quad bases and the baseband skews from an AC run, and it has no
   phase error from the windows. At four mismatch samples on transistors the image rejection at
-  10 GHz was 31.2 to 44.5 dB, and the model was 2 to 17 dB higher at three of them.
+  10 GHz was 31.2 to 44.5 dB, and the model was 2 to 17 dB higher at three of them. The
+  comparator thresholds of model_mc (0.30 to 0.32 mV sigma) spread about half as far as the
+  0.57 mV that a 10% area draw on each of the preamplifier's 40 instances a side gives (design
+  notes, section 9), so offset_i and offset_q are optimistic by the comparator's share.
 * Only the core is drawn. The LO buffer, divider, baseband amplifiers, trim DACs and comparators
   are simulated from their schematics with estimated wire loads.
-* The trim is valid at one LO frequency only (section 7).
+* The trim is valid only at the LO frequency, supply voltages and temperature of the search
+  (section 7).

@@ -41,7 +41,7 @@ The ports of circuits/receiver.sp are listed below.
 |---|---|---|---|
 | RF | in | VCC | antenna port, 50 ohm, AC-coupled through 5.2 pF |
 | CLKP, CLKN | in | VCC | clock at 2 fLO (10 to 20 GHz), 100 ohm differential, AC-coupled |
-| LOHOLD | in | VDDL | high holds the LO static: it unbalances the lo_buffer input by 0.33 to 0.45 V (held operating point of the lo_buffer block testbench) and presets the divider (S low); MOS gates, no DC current |
+| LOHOLD | in | VDDL | high holds the LO static. It unbalances the lo_buffer input by 0.33 to 0.45 V (held operating point of the lo_buffer block testbench) and presets the divider (S low). It is raised only while the clock at CLKP and CLKN is stopped, because with the clock running the retimer keeps pulsing and an lo_buffer input follower exceeds the 1.5 V V_CE limit at the slow corners. It drives MOS gates only and draws no DC current |
 | IP, IN, QP, QN | out | VCC | baseband outputs, each to drive 0.5 pF |
 | CALCLK | in | VDDL | 50 MHz calibration clock |
 | RSTN | in | VDDL | reset, active low; the offset search starts when it rises |
@@ -49,8 +49,10 @@ The ports of circuits/receiver.sp are listed below.
 | VCC, VDDL, VSS | supply | | 3.0 to 3.6 V, 1.08 to 1.32 V, ground |
 
 The trim found at reset holds only at the LO frequency that was running during the search, because
-the offset from the LO window widths scales with the LO frequency. RSTN must therefore be pulsed,
-with the antenna port idle and the new clock settled, after every change of LO frequency.
+the offset from the LO window widths scales with the LO frequency. It is also found at the supply
+voltages and die temperature of the search and is not tracked. RSTN must therefore be pulsed again,
+with the antenna port idle, after every change of VCC, VDDL or die temperature, and after every
+change of LO frequency once the new clock has settled.
 
 ## 3 Results
 
