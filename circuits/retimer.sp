@@ -8,13 +8,13 @@
 * the output, so every lower collector sits two V_BE under VCC. Resistor
 * widths hold each DC current on one row of cuts at the head.
 .subckt and_gate clock clock_bar data data_bar out vcc upper_bias sink_bias vss
-xq_clock         upper            clock        tail            vss npn13G2 Nx=2   ; 3.2 mA tail
+xq_clock         upper            clock        tail            vss npn13G2 Nx=2   ; 2.9 mA tail at tt
 xq_clock_bar     balance          clock_bar    tail            vss npn13G2 Nx=2
 xq_data          nand             data         upper           vss npn13G2 Nx=2
 xq_data_bar      and_output       data_bar     upper           vss npn13G2 Nx=2
 xq_balance       and_output       upper_bias   balance         vss npn13G2 Nx=2   ; keeps the CKB-side collector off VCC
 xr_nand          vcc              nand         vss rppd w=4u l=2.38u              ; 172 ohm, matches the output load
-xr_and           vcc              and_output   vss rppd w=4u l=2.38u              ; 172 ohm, 0.55 V pulse
+xr_and           vcc              and_output   vss rppd w=4u l=2.38u              ; 172 ohm, 0.5 V pulse at tt
 xq_tail          tail             sink_bias    tail_emitter    vss npn13G2 Nx=2
 xr_tail          tail_emitter     vss          vss rppd w=4.5u l=3.205u           ; 200 ohm
 cw_upper         upper            vss          4f
@@ -48,7 +48,8 @@ xc_upper         vss              upper_bias     cap_cmim w=12u l=12u
 * absolute temperature, as v_T does, and hardly move with VCC. It is fed by a
 * resistor, so it needs no start-up.
 xr_sink_feed      vcc              sink_bias      vss rppd w=2u l=12.75u           ; 1.7 kohm, 1.1 mA at tt, at least 0.18 mA left in the shunt at 3.0 V
-xq_sink_shunt     sink_bias        ptat_collector vss            vss npn13G2 Nx=1
+xq_sink_drop      sink_bias        sink_bias      shunt_collector vss npn13G2 Nx=1  ; holds the shunt's V_CE near 0.7 V
+xq_sink_shunt     shunt_collector  ptat_collector vss            vss npn13G2 Nx=1
 xr_ptat           sink_bias        ptat_collector vss rppd w=1u l=21.73u           ; 5.7 kohm, 0.59 V across the tail resistors at tt
 xq_ptat           ptat_collector   ptat_base      ptat_emitter   vss npn13G2 Nx=8   ; eight times the diode's area
 xr_delta          ptat_emitter     vss            vss rppd w=1u l=3.19u            ; 900 ohm, 0.11 mA from 0.1 V of Delta V_BE
