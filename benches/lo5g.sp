@@ -11,7 +11,7 @@ lo5g: whole receiver at a 5 GHz LO
 vtone   rf_s   0      sin(0 {tone} {flo+100meg})
 
 * The trapezoidal rule at 1 ps has converged on the tone (halving the step
-* moves the gain by at most 0.03 dB), where gear at 1 ps reads it 0.1 dB low.
+* moves a figure by 0.011 dB at most), where gear at 1 ps reads the gain low.
 .control
 set num_threads=1
 option method=trap

@@ -14,7 +14,7 @@ vtone   tone_s 0      sin(0 {tone} {flo+100meg})
 vblock  rf_s   tone_s sin(0 {blocker} {fblocker} 15n)
 
 * The trapezoidal rule at 1 ps has converged on the tone (halving the step
-* moves the gain by at most 0.03 dB), where gear at 1 ps reads it 0.1 dB low.
+* moves a figure by 0.011 dB at most), where gear at 1 ps reads the gain low.
 .control
 set num_threads=1
 option method=trap

@@ -84,9 +84,15 @@ LO frequency       5 to 10 GHz (clock at CLKP, CLKN from 10 to 20 GHz)
 Clock input level  0 dBm differential sine from two 50 ohm halves
 =================  ==================================================
 
-The clock level is the one that every RF testbench applies (benches/rf_bench.inc). Every row of
-section 5 is judged at the three sign-off corners of signoff/divqn.limits.toml, which are listed
-below. The drawn core is judged at the same corners in signoff/core.limits.toml.
+The clock level is the one that every RF testbench applies (benches/rf_bench.inc). The rows of
+section 5 are judged at the three sign-off corners of signoff/divqn.limits.toml, listed below, with
+these exceptions. power, function_tt, cal_time and the logic's rows are judged at tt alone,
+offset_i, offset_q, irr_model and the untrimmed offsets at 30 mismatch samples at tt, and
+calibration at three mismatch seeds at each sign-off corner. gain_5g_hot,
+gain_10g_hot, blocker_loss_hot and s11_hot are judged with each of the three processes on a hot die
+at the lowest supplies (85 C, VCC 3.0 V, VDDL 1.08 V), and vce_max_cold_hv with each on a cold die
+at the highest (-40 C, VCC 3.6 V, VDDL 1.32 V). The drawn core is judged at the three sign-off
+corners in signoff/core.limits.toml.
 
 ==========  =======  ========================  =====  ======  ===========
 Corner      Process  Resistor, capacitor, HBT  VCC    VDDL    Temperature
@@ -96,8 +102,8 @@ slow_cold   ss       wcs                       3.0 V  1.08 V  -40 C
 fast_hot    ff       bcs                       3.6 V  1.32 V  85 C
 ==========  =======  ========================  =====  ======  ===========
 
-The crossed corners, such as the slow process at -40 C with a 3.6 V supply, are not sign-off
-corners. They are run as block testbenches only (section 10).
+The other crossed corners, such as typical MOS with the wcs resistor, capacitor and HBT models,
+are not sign-off corners. They are run as block testbenches only (section 10).
 
 5. Electrical characteristics
 =============================

@@ -32,7 +32,7 @@ track VCC.
    * - P0 to P270
      - VCC - 0.9 V
      - 0.49 V at the driver, 0.44 V at the quad base
-     - retimer gates (170 ohm, 3.2 mA) and followers
+     - retimer gates (170 ohm, 2.9 mA) and followers
    * - BI+, BI-, BQ+, BQ-
      - VCC - 0.95 V (DC)
      - tens of mV
@@ -44,12 +44,40 @@ track VCC.
 
 Current sinks take a base bias of V_BE + a (VCC - V_BE) from a degenerated diode, with a between
 0.21 and 0.4 for each block. The degeneration voltage then grows with VCC, which holds the sink under
-1.3 V at fast_hot and leaves it headroom at slow_cold. Followers of the lo_buffer use plain rppd
-sinks. The LOHOLD input switches an sg13_lv nmos at the foot of a stack whose two HBT cascodes take
-their bases from a string resting on a diode, at 0.44 and 0.68 of VCC - V_BE above it, because no
-single device may stand the 3 V between the lo_buffer input and ground. The hold step at the inputs
-is then 0.39 V at tt, 0.33 V at slow_cold and 0.45 V at fast_hot (held operating point of the
-lo_buffer block testbench). A 50 kohm bleed holds the nmos drain near 1.2 V when it is off.
+1.3 V at fast_hot and leaves it headroom at slow_cold. The retimer's gate tails are the exception.
+Their bases sit on a shunt reference at one V_BE plus 6.4 times the Delta V_BE of an 8:1 pair
+(xq_ptat against xq_ptat_diode), so the gate current and the pulse swing grow with absolute
+temperature, as v_T does, and hardly move with VCC. The tail resistors see the voltages below (DC
+operating point of the retimer alone, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, temperature, VCC
+     - Across the tail resistor
+     - Gate current
+   * - ss, -40 C, 3.0 V (slow_cold)
+     - 0.469 V
+     - 2.1 mA
+   * - ss, -40 C, 3.6 V
+     - 0.502 V
+     - 2.3 mA
+   * - tt, 27 C, 3.3 V
+     - 0.588 V
+     - 2.9 mA
+   * - ss, 85 C, 3.0 V
+     - 0.656 V
+     - 3.0 mA
+   * - ff, 85 C, 3.6 V (fast_hot)
+     - 0.694 V
+     - 3.8 mA
+
+Followers of the lo_buffer use plain rppd sinks. The LOHOLD input switches an sg13_lv nmos at the
+foot of a stack whose two HBT cascodes take their bases from a string resting on a diode, at 0.44
+and 0.68 of VCC - V_BE above it, because no single device may stand the 3 V between the lo_buffer
+input and ground. The hold step at the inputs is then 0.39 V at tt, 0.33 V at slow_cold and 0.45 V
+at fast_hot (held operating point of the lo_buffer block testbench). A 50 kohm bleed holds the nmos
+drain near 1.2 V when it is off.
 
 With the clock held, CK is high and the divider's slave latch holds. LOHOLD also closes a preset
 path on S, a copy of the slave's own stack (a device on the slave top, one on CK, a sink on the
@@ -792,6 +820,24 @@ The failures met in this first cut are listed below with their cause and fix.
 42. The layout script's first cut arrays applied the Via1 to Via4 array rule to TopVia1 too, which
     has no such rule, and held the star's junctions to 15 cuts instead of 20 (0.147 against
     0.110 ohm); the rule now applies to Via1 to Via4 only.
+43. On a hot die at the lowest supplies the receiver missed gain_10g: lo10g at ss, 85 C, 3.0 V
+    gave 10.68 dB on the redrawn core (revision e1df58c, extracted, gear at 1 ps). The retimer's
+    tails took V_BE + 0.28 (VCC - V_BE), so their current hardly grew with temperature and fell
+    with VCC, and the quad's base drive shrank from 17 v_T at -40 C to 10 v_T at 85 C. On a deck
+    like core10g run outside the project's benches (LO chain, extracted core and both bbas), 25%
+    more lo_buffer or divider current moved the gain by 0.1 dB, whereas 25% more gate current gave
+    1.3 dB. The tails now take their base from a Delta V_BE shunt reference (section 1), which
+    gave 13.1 dB at ss, 85 C, 3.0 V on that deck with the reference patched into the extracted
+    netlist. Its first version put the shunt device's collector on the bias line, where it stood
+    1.46 V at ss, -40 C, 3.6 V, and a diode above it now takes one V_BE.
+44. The RF rows were integrated with gear at 1 ps, which reads the gain low at 10 GHz: lo10g at
+    tt on the core's schematic gave 14.457 dB with gear at 1 ps against 14.529 dB with the
+    trapezoidal rule at 0.5 ps. The trapezoidal rule at 1 ps gave 14.518 dB there, and halving its
+    step moved no RF figure by more than 0.011 dB in lo10g at tt and at ss, 85 C, 3.0 V (14.249
+    against 14.257 dB) and lo8g at tt (gain 14.843 against 14.847 dB, blocker loss 0.240 against
+    0.246 dB, S11 -11.991 against -11.988 dB), all on the core's schematic (the last two with the
+    shunt reference's first version). lo5g, lo8g, lo10g and the LO sweep now use the trapezoidal
+    rule at 1 ps, at the same CPU time.
 
 8. Block figures
 ================

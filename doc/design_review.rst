@@ -235,9 +235,11 @@ below.
 The drawn core was traced net by net through its GDS and extracted netlist, the model was checked
 against the worked examples of the dissertation, and lo10g was run with mismatch on the extracted
 core. The plan for the redrawn core, image rejection with mismatch, the low-noise receiver and the
-drawn blocks was then read against the specification. The findings DR23 to DR33 are listed in the
-table below. DR23 to DR25 are covered by the redrawn core, DR26 to DR32 by later steps of the plan,
-and DR33 by the datasheet.
+drawn blocks was then read against the specification. The findings DR23 to DR32 are listed in the
+table below with DR45 and DR46, which came from reading the datasheet against the specification's
+supply and temperature ranges. DR23 to DR25 are covered by the redrawn core, DR26 to DR32 by later
+steps of the plan, DR45 by the datasheet and DR46 by rows on a hot die. DR33 to DR44 belong to later
+steps and are not listed yet.
 
 .. list-table::
    :header-rows: 1
@@ -360,9 +362,15 @@ and DR33 by the datasheet.
      - Costs gain margin
      - C_LO is counted as part of C_BB when the baseband pole is set.
      - Not yet run. gain_5g and gain_10g at every corner.
-   * - DR33
+   * - DR45
      - Held with the clock running, xlo_buffer.xqfp reaches 1.511 V at slow_cold. A tt trim
        leaves 13.9 mV at -40 C. model_mc halves the comparator's 0.58 mV sigma.
      - Minor
      - Stated in the datasheet
      - Transistor runs, not a committed bench
+   * - DR46
+     - At ss, 85 C, 3.0 V lo10g gave 10.7 dB against 12 dB. The retimer tails followed VCC - V_BE,
+       so the quad's base drive fell to 10 v_T.
+     - Costs a row
+     - Tails from a Delta V_BE shunt reference
+     - The four rows on a hot die at 3.0 V
