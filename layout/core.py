@@ -102,15 +102,25 @@ def size(cell, device, key):
 TAIL_MA = 14.9                    # mixer tail, 12 mA at tt
 PATH_MA = TAIL_MA / 4             # each quad collector and emitter, averaged over the LO period
 HALF_MA = TAIL_MA / 2             # each half of the tail sink
-GATE_MA = 3.53                    # AND gate tail
+GATE_MA = 3.80                    # AND gate tail, from a DC operating point
 DRIVER_MA = 4.22                  # LO driver
 # Averages over the LO period: the clock steers the gate tail half the time
 # each way, and the data pair a quarter of it.
 BRANCH_MA = {"tail": GATE_MA, "tail_emitter": GATE_MA, "upper": GATE_MA / 2, "balance": GATE_MA / 2,
              "nand": GATE_MA / 4, "and_output": GATE_MA * 3 / 4, "driver_collector": DRIVER_MA, "out": DRIVER_MA}
-BIAS_MA = 0.71                    # the largest bias reference, the tail's, at fast_hot
-RAIL_MA = 2 * (GATE_MA + DRIVER_MA + PATH_MA) + 2 * BIAS_MA   # one half of the core
-CORE_MA = 47.2                    # whole core from VCC
+
+# bias references, from DC operating points
+BIAS_MA = 0.71                    # mixer tail's reference
+UPPER_MA = 0.45                   # retimer's upper balance divider
+FEED_MA = 1.34                    # retimer's sink reference, from VCC through xr_sink_feed
+SHUNT_MA = 0.75                   # xq_sink_shunt collector, largest at ss, -40 C, 3.6 V (0.64 mA at fast_hot)
+DIODE_MA = 0.53                   # xr_diode_feed and xq_ptat_diode
+PTAT_MA = 0.15                    # xr_ptat, xq_ptat and xr_delta
+BAND_MA = BIAS_MA + UPPER_MA + FEED_MA                      # the band's references, VCC to VSS
+RAIL_MA = 2 * (GATE_MA + DRIVER_MA + PATH_MA) + BAND_MA     # one half of the core
+# Whole core from VCC: the transient's 47.2 mA with 3.53 mA gate tails and a
+# 0.71 mA sink reference, raised by four tails' 0.27 mA and the reference's 0.63 mA.
+CORE_MA = 48.9
 
 # --------------------------------------------------------------------------
 # Records of current density and series resistance
@@ -695,7 +705,7 @@ def tail_half(sheet, side):
     if side == "right":
         LEDGER.cuts("vss", "tail resistor head", 1, count, HALF_MA)
         record("tail resistor to band", "vss", found, HALF_MA)
-        LEDGER.wires("vss", "band return", [3, 4], BAND_VSS[1] - BAND_VSS[0], HALF_MA + 2 * BIAS_MA)
+        LEDGER.wires("vss", "band return", [3, 4], BAND_VSS[1] - BAND_VSS[0], HALF_MA)
 
     # base from btail on Metal1
     sheet.rect(1, tail.x - 0.975, -1.9, tail.x + span + 0.975, -1.02, "tail_base")
@@ -931,13 +941,14 @@ def rails(top):
         top.rect(4, s1, BAND_VSS[0], s2, BAND_VSS[1] + 4.0, "vss")
         found = top.stack(s1, BAND_VSS[1] + 0.8, s2, BAND_VSS[1] + 4.0, 3, TOP2, "vss")
         if side > 0:
-            record("band to strap", "vss", found, HALF_MA + 2 * BIAS_MA)
+            record("band to strap", "vss", found, HALF_MA + BAND_MA)
     s1, s2 = STRAPS["vcc"]
     top.rect(3, 41.0, BAND_VCC[0], s2, BAND_VCC[1], "vcc")
     top.rect(4, 41.0, BAND_VCC[0], s2, BAND_VCC[1], "vcc")
     top.rect(3, s1, BAND_VCC[0] - 2.5, s2, BAND_VCC[1], "vcc")
     found = top.stack(s1, BAND_VCC[0] - 2.5, s2, BAND_VCC[1], 3, TOP2, "vcc")
-    record("band VCC", "vcc", found, 2 * BIAS_MA, vias=[3, 4])
+    LEDGER.wires("vcc", "band VCC", [3, 4], BAND_VCC[1] - BAND_VCC[0], BAND_MA)
+    record("band VCC", "vcc", found, BAND_MA, vias=[3, 4])
 
 
 def ring(top):
@@ -958,32 +969,46 @@ def ring(top):
 # Bias references in the east band
 # --------------------------------------------------------------------------
 
-BUS = {"sink_reference": 88.6, "reference_emitter": 90.0, "reference": 91.4, "sink_bias": 95.8, "upper_bias": 97.6}
+BUS = {"reference_emitter": 90.0, "reference": 91.4, "sink_bias": 95.8, "upper_bias": 97.6}
 BTAIL_Y = -1.7
 BIAS_WIDTH = 0.8                     # 1.6 mA on Metal2 and Metal3
 BIAS_HALF = 0.4                      # four cuts, 1.6 mA
+BAND_VSS_EAST = (41.0, 5.5)          # west end and top of the band's VSS where the references return into it
 
 
 def jog(sheet, x, y, net, to_x=None):
-    """Metal3 across from a terminal's Metal2 to the net's bus, sized for a bias current."""
-    sheet.pad(x, y, 2, 3, net, half=BIAS_HALF)
+    """Metal3 across from a terminal's Metal2 to the net's bus, sized for a bias current.
+
+    Returns the cut counts of the pad at the terminal.
+    """
+    found = sheet.pad(x, y, 2, 3, net, half=BIAS_HALF)
     end = BUS[net] if to_x is None else to_x
     sheet.hline(3, y, x, end, net, width=BIAS_WIDTH)
     sheet.pad(end, y, 2, 3, net, half=BIAS_HALF)
+    return found
 
 
-# Bias resistors lie along x, each on its own row: device, cell, west and east
-# nets, origin x and row y
-BAND_ROWS = [("xr_upper_bottom", "retimer", "vss", "upper_bias", 82.0, 6.5),
-             ("xr_sink_top", "retimer", "vcc", "sink_bias", 82.0, 9.0),
-             ("xr_reference", "mixer_tail", "vcc", "reference", 62.0, 11.5),
-             ("xr_bias", "mixer_tail", "tail_base", "reference", 82.0, 11.5),
-             ("xr_reference_emitter", "mixer_tail", "vss", "reference_emitter", 82.0, 14.0),
-             ("xr_upper_top", "retimer", "vcc", "upper_bias", 66.0, 16.5),
-             ("xr_sink_reference", "retimer", "vss", "sink_reference", 66.0, 19.0)]
-# Reference diodes west of the rows: device, origin, nets, jog of the diode and of the emitter
-DIODES = [("qref", (44.5, 10.0), ("reference", "reference", "reference_emitter"), (10.75, 8.25)),
-          ("qsref", (44.5, 17.5), ("sink_bias", "sink_bias", "sink_reference"), (18.25, 15.75))]
+# Bias resistors lie along x: device, cell, west and east nets, origin x, row y
+# and DC current. Two share a row only where their jogs do not cross.
+BAND_ROWS = [("xr_upper_bottom", "retimer", "vss", "upper_bias", 82.0, 6.5, UPPER_MA),
+             ("xr_reference", "mixer_tail", "vcc", "reference", 62.0, 11.5, BIAS_MA),
+             ("xr_bias", "mixer_tail", "tail_base", "reference", 82.0, 11.5, BIAS_MA),
+             ("xr_reference_emitter", "mixer_tail", "vss", "reference_emitter", 82.0, 14.0, BIAS_MA),
+             ("xr_delta", "retimer", "vss", "ptat_emitter", 61.0, 16.5, PTAT_MA),
+             ("xr_upper_top", "retimer", "vcc", "upper_bias", 66.0, 16.5, UPPER_MA),
+             ("xr_diode_feed", "retimer", "ptat_base", "sink_bias", 58.4, 19.0, DIODE_MA),
+             ("xr_ptat", "retimer", "sink_bias", "ptat_collector", 82.0, 19.0, PTAT_MA)]
+# Reference diode west of the rows: device, origin, nets, jog of the diode and of the emitter, current
+DIODES = [("qref", (44.5, 10.0), ("reference", "reference", "reference_emitter"), (10.75, 8.25), BIAS_MA)]
+# The retimer's sink reference above the rows: emitter row and first emitter of
+# each device. The Delta V_BE pair stands side by side in one orientation, since
+# its Delta V_BE sets the tails' current; the shunt device stands east of it,
+# over the column of xr_sink_feed.
+SHUNT_Y = 24.5
+SHUNT_X = {"xq_ptat_diode": 56.3, "xq_ptat": 63.5, "xq_sink_shunt": 84.0}
+# xr_sink_feed stands in the column east of the rows, lower left of its body:
+# 2 um wide on a row, it would come too close to the next row.
+FEED_ORIGIN = (85.0, 6.0)
 # Bias capacitors below the band's VCC: device, cell, lower left x, net, jog of its plate
 CAPS = [("xc_bias", "mixer_tail", 44.0, "tail_base", None), ("xc_upper", "retimer", 68.0, "upper_bias", -7.0),
         ("xc_sink", "retimer", 82.0, "sink_bias", -6.0)]
@@ -995,55 +1020,151 @@ TAIL_BASE_TURN = 33.0                # tail_base changes from Metal3 to Metal2 h
 
 def band(top):
     """Tail and retimer bias references, their capacitors and the buses that take them out."""
-    for net, x in BUS.items():
-        if net in ("sink_reference", "reference_emitter", "reference"):
-            top.vline(2, x, BUS_SPAN[0], BUS_SPAN[1], net, width=BIAS_WIDTH)
-    bias_resistors(top)
+    for net in ("reference_emitter", "reference"):
+        top.vline(2, BUS[net], BUS_SPAN[0], BUS_SPAN[1], net, width=BIAS_WIDTH)
+    for metal in (3, 4):
+        top.rect(metal, BAND_VSS_EAST[0], BAND_VSS[0], STRAPS["vss"][1], BAND_VSS_EAST[1], "vss")
+    LEDGER.wires("vss", "band return east of the ring", [3, 4], BAND_VSS_EAST[1] - BAND_VSS[0], HALF_MA + BAND_MA)
+    heads = bias_resistors(top)
     reference_diodes(top)
+    sink_reference(top, heads)
     tail_base_route(top)
     bias_capacitors(top)
 
 
 def bias_resistors(top):
-    """Each row's resistor with its heads to the band's supplies, to tail_base or to a bus."""
-    vcc_y = sum(BAND_VCC) / 2
-    vss_y = sum(BAND_VSS) / 2
-    for name, cell, west, east, x, y in BAND_ROWS:
+    """Each row's resistor with its heads to the band's supplies, to tail_base or to a bus.
+
+    Heads on the sink reference's own nets are left to sink_reference(). Returns the
+    centre of every head by device and net.
+    """
+    targets = {"vcc": sum(BAND_VCC) / 2, "vss": sum(BAND_VSS) / 2, "tail_base": BTAIL_Y}
+    heads = {}
+    jogs = defaultdict(float)
+    for name, cell, west, east, x, y, current in BAND_ROWS:
         width, length = size(cell, name, "w"), size(cell, name, "l")
         resistor = Resistor(top, x, y, width, length, (east, west), turn=90)
+        middle = y + width / 2
         for end, net in [(0, east), (1, west)]:
             count, box = resistor.head(end)
-            LEDGER.cuts(net, name + " head", 1, count, BIAS_MA)
+            LEDGER.cuts(net, name + " head", 1, count, current)
             cx = box.center().x
-            if net in ("vcc", "vss"):
-                target = vcc_y if net == "vcc" else vss_y
-                top.vline(2, cx, y + 0.5, target, net, width=BIAS_WIDTH)
-                top.pad(cx, target, 2, 3, net, half=BIAS_HALF)
-            elif net == "tail_base":
-                top.vline(2, cx, y + 0.5, BTAIL_Y, net, width=BIAS_WIDTH)
-                top.pad(cx, BTAIL_Y, 2, 3, net, half=BIAS_HALF)
-            else:
-                jog(top, cx, y + 0.5, net)
+            heads[(name, net)] = db.DPoint(cx, middle)
+            if net in targets:
+                top.vline(2, cx, middle, targets[net], net, width=BIAS_WIDTH)
+                found = top.pad(cx, targets[net], 2, 3, net, half=BIAS_HALF)
+                LEDGER.wire(net, name + " line", 2, BIAS_WIDTH, current)
+                record(name + " line", net, found, current)
+            elif net in BUS:
+                found = jog(top, cx, middle, net)
+                record(name + " jog", net, found, current)
+                jogs[(net, y)] += current
+
+    # jogs of one net on one row share their Metal3
+    for (net, y), current in jogs.items():
+        LEDGER.wire(net, f"jog of row {y:g}", 3, BIAS_WIDTH, current)
+    return heads
+
+
+def diode_tie(sheet, x, y, net):
+    """Base bar to collector bar on Metal1 round the west end of a one-emitter npn13G2."""
+    sheet.rect(1, x - 2.8, y - 1.26, x - 0.5, y - 1.02, net)
+    sheet.rect(1, x - 2.8, y - 1.26, x - 1.6, y + 1.25, net)
+    sheet.rect(1, x - 2.8, y + 1.01, x - 0.5, y + 1.25, net)
 
 
 def reference_diodes(top):
-    """The tail's and the retimer sink's reference diodes, each tied base to collector on Metal1."""
-    for name, (x, y), nets, (up, down) in DIODES:
+    """The tail's reference diode, tied base to collector on Metal1 and fed through the tie."""
+    for name, (x, y), nets, (up, down), current in DIODES:
         device = Npn(top, x, y, 1, nets)
-        top.rect(1, x - 2.8, y - 1.26, x - 0.5, y - 1.02, nets[0])
-        top.rect(1, x - 2.8, y - 1.26, x - 1.6, y + 1.25, nets[0])
-        top.rect(1, x - 2.8, y + 1.01, x - 0.5, y + 1.25, nets[0])
+        diode_tie(top, x, y, nets[0])
         top.pad(x - 2.2, y, 1, 2, nets[0], half=BIAS_HALF)
-        if name == "qref":
-            LEDGER.wire(nets[0], "reference diode link", 1, 1.2, BIAS_MA)
-            LEDGER.cuts(nets[0], "reference bias pads", 1, 4, BIAS_MA)
-            LEDGER.wire(nets[0], "reference bias lines", 2, BIAS_WIDTH, BIAS_MA)
+        LEDGER.wire(nets[0], nets[0] + " diode link", 1, 1.2, current)
+        LEDGER.cuts(nets[0], nets[0] + " bias pads", 1, 4, current)
+        LEDGER.wire(nets[0], nets[0] + " bias lines", 2, BIAS_WIDTH, current)
         top.rect(2, device.left, y - 0.785, device.right + 0.9, y + 0.77, nets[2])
         top.vline(2, x - 2.2, y, up, nets[0], width=BIAS_WIDTH)
         jog(top, x - 2.2, up, nets[0])
         ex = device.right + 0.5
         top.vline(2, ex, y, down, nets[2], width=BIAS_WIDTH)
         jog(top, ex, down, nets[2])
+
+
+def sink_reference(top, heads):
+    """The retimer's shunt reference: its three devices, xr_sink_feed, and short routes to the rows' heads.
+
+    Each device's DC enters on a Metal2 plate over its collector and leaves its
+    emitter on Metal2, or on Metal4 down to the band's VSS. The base links carry
+    base current only and, as the gates' bases, stay out of the ledger.
+    """
+    y = SHUNT_Y
+    nets = {"xq_ptat_diode": ("ptat_base", "ptat_base", "vss"),
+            "xq_ptat": ("ptat_collector", "ptat_base", "ptat_emitter"),
+            "xq_sink_shunt": ("sink_bias", "ptat_collector", "vss")}
+    devices = {name: Npn(top, x, y, size("retimer", name, "Nx"), nets[name]) for name, x in SHUNT_X.items()}
+    diode, ptat, shunt = devices["xq_ptat_diode"], devices["xq_ptat"], devices["xq_sink_shunt"]
+    plate_height = 2.6 - 1.01
+
+    # xr_sink_feed from the band's VCC up to the sink_bias riser
+    width, length = size("retimer", "xr_sink_feed", "w"), size("retimer", "xr_sink_feed", "l")
+    feed = Resistor(top, *FEED_ORIGIN, width, length, ("vcc", "sink_bias"))
+    count, box = feed.head(0)
+    x, vcc_y = box.center().x, sum(BAND_VCC) / 2
+    top.vline(2, x, box.center().y, vcc_y, "vcc", width=BIAS_WIDTH)
+    found = top.pad(x, vcc_y, 2, 3, "vcc", half=BIAS_HALF)
+    LEDGER.cuts("vcc", "xr_sink_feed head", 1, count, FEED_MA)
+    LEDGER.wire("vcc", "xr_sink_feed line", 2, BIAS_WIDTH, FEED_MA)
+    record("xr_sink_feed line", "vcc", found, FEED_MA)
+    count, box = feed.head(1)
+    LEDGER.cuts("sink_bias", "xr_sink_feed head", 1, count, FEED_MA)
+
+    # sink_bias node: the riser from the feed to the shunt's collector, where
+    # the row jog of xr_diode_feed and xr_ptat passes over it to the bus
+    x = box.center().x
+    top.vline(2, x, box.center().y, y + 2.2, "sink_bias", width=BIAS_WIDTH)
+    cuts = shunt.collector_plate(east=x + BIAS_HALF)
+    found = top.pad(x, heads[("xr_ptat", "sink_bias")].y, 2, 3, "sink_bias", half=BIAS_HALF)
+    LEDGER.wire("sink_bias", "xr_sink_feed riser", 2, BIAS_WIDTH, FEED_MA)
+    LEDGER.cuts("sink_bias", "xq_sink_shunt collector", 1, cuts, SHUNT_MA)
+    LEDGER.wire("sink_bias", "xq_sink_shunt collector plate", 2, plate_height, SHUNT_MA)
+    record("sink_bias node", "sink_bias", found, DIODE_MA + PTAT_MA)
+
+    # ptat_base: xr_diode_feed up to the diode's collector, the diode's tie,
+    # and the base link to the pair's other device on Metal1
+    head = heads[("xr_diode_feed", "ptat_base")]
+    cuts = diode.collector_plate()
+    top.rect(2, head.x - BIAS_HALF, y + 1.01, diode.left, y + 2.6, "ptat_base")
+    top.vline(2, head.x, head.y, y + 2.2, "ptat_base", width=BIAS_WIDTH)
+    diode_tie(top, diode.x, y, "ptat_base")
+    top.rect(1, diode.x + 0.975, y - 1.26, ptat.x - 0.975, y - 1.02, "ptat_base")
+    LEDGER.wire("ptat_base", "xr_diode_feed riser", 2, BIAS_WIDTH, DIODE_MA)
+    LEDGER.cuts("ptat_base", "xq_ptat_diode collector", 1, cuts, DIODE_MA)
+    LEDGER.wire("ptat_base", "xq_ptat_diode collector plate", 2, plate_height, DIODE_MA)
+
+    # ptat_collector: xq_ptat's collector down to xr_ptat and to the shunt's base
+    head = heads[("xr_ptat", "ptat_collector")]
+    cuts = ptat.collector_plate(east=head.x + BIAS_HALF)
+    top.vline(2, head.x, head.y, y + 2.2, "ptat_collector", width=BIAS_WIDTH)
+    shunt.base_tap(shunt.middle)
+    top.rect(2, head.x, y - 1.5, shunt.middle - 0.5, y - 1.025, "ptat_collector")
+    LEDGER.cuts("ptat_collector", "xq_ptat collector", 1, cuts, PTAT_MA)
+    LEDGER.wire("ptat_collector", "xq_ptat collector plate", 2, plate_height, PTAT_MA)
+    LEDGER.wire("ptat_collector", "xr_ptat riser", 2, BIAS_WIDTH, PTAT_MA)
+
+    # ptat_emitter: xq_ptat's emitter strip west and down to xr_delta
+    head = heads[("xr_delta", "ptat_emitter")]
+    top.rect(2, head.x - BIAS_HALF, y - 0.785, ptat.left, y + 0.77, "ptat_emitter")
+    top.vline(2, head.x, head.y, y, "ptat_emitter", width=BIAS_WIDTH)
+    LEDGER.wire("ptat_emitter", "xq_ptat emitter strip", 2, 0.77 + 0.785, PTAT_MA)
+    LEDGER.wire("ptat_emitter", "xr_delta riser", 2, BIAS_WIDTH, PTAT_MA)
+
+    # shunt and diode emitters on Metal4 down to the band's VSS
+    for name, current in [("xq_sink_shunt", SHUNT_MA), ("xq_ptat_diode", DIODE_MA)]:
+        device = devices[name]
+        found = top.stack(device.left, y - 0.785, device.right, y + 0.77, 2, 4, "vss", skip_low=True)
+        top.vline(4, device.middle, y, sum(BAND_VSS) / 2, "vss", width=BIAS_WIDTH)
+        record(name + " emitter", "vss", found, current)
+        LEDGER.wire("vss", name + " emitter line", 4, BIAS_WIDTH, current)
 
 
 def tail_base_route(top):
@@ -1057,7 +1178,7 @@ def tail_base_route(top):
 
 def bias_head_x(name):
     """x of the west head of one of the band's resistors."""
-    _, cell, _, _, x, _ = next(row for row in BAND_ROWS if row[0] == name)
+    _, cell, _, _, x, _, _ = next(row for row in BAND_ROWS if row[0] == name)
     return x - size(cell, name, "l") - 0.28
 
 
