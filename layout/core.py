@@ -1003,9 +1003,10 @@ DIODES = [("qref", (44.5, 10.0), ("reference", "reference", "reference_emitter")
 # The retimer's sink reference above the rows: emitter row and first emitter of
 # each device. The Delta V_BE pair stands side by side in one orientation, since
 # its Delta V_BE sets the tails' current; the shunt device stands east of it,
-# over the column of xr_sink_feed.
+# over the column of xr_sink_feed, and the drop diode east of that, its ring of
+# Activ 1 um clear of the shunt's.
 SHUNT_Y = 24.5
-SHUNT_X = {"xq_ptat_diode": 56.3, "xq_ptat": 63.5, "xq_sink_shunt": 84.0}
+SHUNT_X = {"xq_ptat_diode": 56.3, "xq_ptat": 63.5, "xq_sink_shunt": 84.0, "xq_sink_drop": 91.3}
 # xr_sink_feed stands in the column east of the rows, lower left of its body:
 # 2 um wide on a row, it would come too close to the next row.
 FEED_ORIGIN = (85.0, 6.0)
@@ -1091,18 +1092,21 @@ def reference_diodes(top):
 
 
 def sink_reference(top, heads):
-    """The retimer's shunt reference: its three devices, xr_sink_feed, and short routes to the rows' heads.
+    """The retimer's shunt reference: its four devices, xr_sink_feed, and short routes to the rows' heads.
 
     Each device's DC enters on a Metal2 plate over its collector and leaves its
-    emitter on Metal2, or on Metal4 down to the band's VSS. The base links carry
-    base current only and, as the gates' bases, stay out of the ledger.
+    emitter on Metal2 or Metal3, or on Metal4 down to the band's VSS. The base
+    links and ties carry base current only and, as the gates' bases, stay out
+    of the ledger.
     """
     y = SHUNT_Y
     nets = {"xq_ptat_diode": ("ptat_base", "ptat_base", "vss"),
             "xq_ptat": ("ptat_collector", "ptat_base", "ptat_emitter"),
-            "xq_sink_shunt": ("sink_bias", "ptat_collector", "vss")}
+            "xq_sink_shunt": ("shunt_collector", "ptat_collector", "vss"),
+            "xq_sink_drop": ("sink_bias", "sink_bias", "shunt_collector")}
     devices = {name: Npn(top, x, y, size("retimer", name, "Nx"), nets[name]) for name, x in SHUNT_X.items()}
     diode, ptat, shunt = devices["xq_ptat_diode"], devices["xq_ptat"], devices["xq_sink_shunt"]
+    drop = devices["xq_sink_drop"]
     plate_height = 2.6 - 1.01
 
     # xr_sink_feed from the band's VCC up to the sink_bias riser
@@ -1118,16 +1122,33 @@ def sink_reference(top, heads):
     count, box = feed.head(1)
     LEDGER.cuts("sink_bias", "xr_sink_feed head", 1, count, FEED_MA)
 
-    # sink_bias node: the riser from the feed to the shunt's collector, where
+    # sink_bias node: the riser from the feed to the drop diode's plate, where
     # the row jog of xr_diode_feed and xr_ptat passes over it to the bus
     x = box.center().x
     top.vline(2, x, box.center().y, y + 2.2, "sink_bias", width=BIAS_WIDTH)
-    cuts = shunt.collector_plate(east=x + BIAS_HALF)
     found = top.pad(x, heads[("xr_ptat", "sink_bias")].y, 2, 3, "sink_bias", half=BIAS_HALF)
     LEDGER.wire("sink_bias", "xr_sink_feed riser", 2, BIAS_WIDTH, FEED_MA)
-    LEDGER.cuts("sink_bias", "xq_sink_shunt collector", 1, cuts, SHUNT_MA)
-    LEDGER.wire("sink_bias", "xq_sink_shunt collector plate", 2, plate_height, SHUNT_MA)
     record("sink_bias node", "sink_bias", found, DIODE_MA + PTAT_MA)
+
+    # xq_sink_drop: its plate east from the riser, and its tie
+    cuts = drop.collector_plate()
+    top.rect(2, x - BIAS_HALF, y + 1.01, drop.left, y + 2.6, "sink_bias")
+    diode_tie(top, drop.x, y, "sink_bias")
+    LEDGER.cuts("sink_bias", "xq_sink_drop collector", 1, cuts, SHUNT_MA)
+    LEDGER.wire("sink_bias", "xq_sink_drop collector plate", 2, plate_height, SHUNT_MA)
+
+    # shunt_collector: the drop diode's emitter on Metal3, west over the
+    # riser's plate to the shunt's collector
+    found = top.stack(drop.left, y - 0.785, drop.right, y + 0.77, 2, 3, "shunt_collector", skip_low=True)
+    top.rect(3, drop.left, y - 0.785, drop.right, y + 2.6, "shunt_collector")
+    top.rect(3, shunt.left, y + 1.01, drop.right, y + 2.6, "shunt_collector")
+    cuts = shunt.collector_plate()
+    plate = top.stack(shunt.left, y + 1.01, shunt.right, y + 2.6, 2, 3, "shunt_collector", skip_low=True)
+    record("xq_sink_drop emitter", "shunt_collector", found, SHUNT_MA)
+    LEDGER.wire("shunt_collector", "xq_sink_drop to xq_sink_shunt", 3, plate_height, SHUNT_MA)
+    record("xq_sink_shunt collector", "shunt_collector", plate, SHUNT_MA)
+    LEDGER.cuts("shunt_collector", "xq_sink_shunt collector", 1, cuts, SHUNT_MA)
+    LEDGER.wire("shunt_collector", "xq_sink_shunt collector plate", 2, plate_height, SHUNT_MA)
 
     # ptat_base: xr_diode_feed up to the diode's collector, the diode's tie,
     # and the base link to the pair's other device on Metal1
