@@ -242,25 +242,26 @@ bridge across it, and the RF feed reaches it on TopMetal1 from the coupling capa
 edge. A ptap ring surrounds the quad, the tail and the C_LOs. The AND gates keep one quadrant each,
 mirrored about both axes, with the clock pair nearest the spine and the driver over its C_LO. The
 supplies come in on TopMetal2 straps at both side edges and TopMetal1 rails over each pair of
-gates. `signoff run signoff/core.toml` reports zero DRC errors and an LVS match (85 devices,
+gates. `signoff run signoff/core.toml` reports zero DRC errors and an LVS match (90 devices,
 13 ports). doc/core_layout.png shows the whole cell and doc/core_centre.png its centre.
 
 4.1 Current density
 -------------------
 
-The extraction takes capacitance only, so the script computes the current density itself. It
-holds each DC current, the largest at any sign-off corner, against the kit's average limits
-(Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, a Via1 to Via4 cut 0.4 mA,
-TopVia1 1.4 mA), which its LEF gives without a temperature and which are held at 85 C unchanged.
-The currents are averages over 2 ns of a transient of the core's schematic with the LO chain at
-fast_hot: the tail 14.9 mA (7.45 mA a half), each quad path 3.73 mA, each gate tail 3.53 mA (half
-of it in each clock branch and a quarter in each data branch, averaged over the LO period), each
-driver 4.22 mA, the core 47.2 mA from VCC, and 0.71 mA in the largest bias reference. The script
-stops with an error on any wire or via array over its limit; a test applies a patch that narrows
-the tail's collector stack and checks that error. Every resistor that carries DC is wide enough
-for its current on one row of Via1 cuts at its head, so the gate's loads are 4 to 5 um wide and
-R_BB 5 um, with the same resistance as before. The table below gives, for each DC net, the
-element closest to its limit (`make core-layout` writes the full list to build/core/tables.txt).
+The extraction takes capacitance only, so the script computes the current density itself. It holds
+each DC current, the largest at any sign-off corner, against the kit's average limits (Metal1 1
+mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, a Via1 to Via4 cut 0.4 mA, TopVia1 1.4 mA),
+which its LEF gives without a temperature and which are held at 85 C unchanged. The currents are
+averages over 2 ns of a transient of the core's schematic with the LO chain at fast_hot: the tail
+14.9 mA (7.45 mA a half), each quad path 3.73 mA and each driver 4.22 mA. The gate tails (3.80 mA,
+half of it in each clock branch and a quarter in each data branch, averaged over the LO period) and
+the bias references (1.34 mA in the retimer's shunt reference feed, 0.71 mA in the mixer tail's)
+come from DC operating points, and the core's 48.9 mA from VCC is the transient's 47.2 mA raised by
+those. The script stops with an error on any wire or via array over its limit; a test applies a
+patch that narrows the tail's collector stack and checks that error. Every resistor that carries DC
+is wide enough for its current on one row of Via1 cuts at its head, so the gate's loads are 4 to 5
+um wide and R_BB 5 um, with the same resistance as before. The table below gives, for each DC net,
+the element closest to its limit (`make core-layout` writes the full list to build/core/tables.txt).
 
 .. list-table::
    :header-rows: 1
@@ -287,29 +288,29 @@ element closest to its limit (`make core-layout` writes the full list to build/c
      - 4.50 mA
    * - gate tail
      - xq_clock emitter riser, Metal2
-     - 2.00 um
-     - 3.53 mA
-     - 4.00 mA
+     - 2.20 um
+     - 3.80 mA
+     - 4.40 mA
    * - gate, upper pair
      - gate track, Metal3
-     - 1.00 um
-     - 1.76 mA
-     - 2.00 mA
+     - 1.10 um
+     - 1.90 mA
+     - 2.20 mA
    * - gate, balance
      - gate track, Metal3
-     - 1.00 um
-     - 1.76 mA
-     - 2.00 mA
+     - 1.10 um
+     - 1.90 mA
+     - 2.20 mA
    * - gate, nand
      - xq_data collector to track, Via2
      - 3 cuts
-     - 0.88 mA
+     - 0.95 mA
      - 1.20 mA
    * - gate output
      - xq_data_bar collector riser, Metal2
-     - 1.50 um
-     - 2.65 mA
-     - 3.00 mA
+     - 1.60 um
+     - 2.85 mA
+     - 3.20 mA
    * - driver collector
      - xq_driver collector riser, Metal2
      - 2.40 um
@@ -336,18 +337,23 @@ element closest to its limit (`make core-layout` writes the full list to build/c
      - 23.6 mA
      - 96.0 mA
    * - VSS, tail return
-     - band return, Metal3 and Metal4
-     - 2.50 um
-     - 8.87 mA
-     - 10.0 mA
-   * - bias references
+     - band return east of the ring, Metal3 and Metal4
+     - 3.00 um
+     - 9.95 mA
+     - 12.0 mA
+   * - mixer tail's reference
      - each bias resistor's head, Via1
      - 2 cuts
      - 0.71 mA
      - 0.80 mA
+   * - retimer's shunt reference (sink_bias)
+     - xr_sink_feed riser, Metal2
+     - 0.80 um
+     - 1.34 mA
+     - 1.60 mA
 
 Every other element of these nets, and the gate's other tracks and risers, is further under its
-limit; build/core/tables.txt lists about 150 of them. The first drawing carried the tail's 12 mA
+limit; build/core/tables.txt lists 213 of them. The first drawing carried the tail's 12 mA
 through two Via1 cuts (0.8 mA) and 0.4 um lines.
 
 4.2 Series resistance
