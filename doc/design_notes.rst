@@ -1208,49 +1208,33 @@ resistors' noise, besides a smaller R_FB.
 ============
 
 `make sweep` runs the whole receiver at tt on the extracted core with the tone 100 MHz above an LO
-of 5 to 10 GHz, one run a frequency (benches/sweep, outside sign-off). The table gives the redrawn
-core's sweep beside the first drawing's; every point ran and none failed. Each point took 4.8 to
-6.0 min of wall time, three at a time.
+of 5 to 10 GHz, one run a frequency (benches/sweep, outside sign-off), with the trapezoidal rule at
+1 ps as the RF benches. The table gives the sweep of revision 226f4e6; every point ran and none
+failed. Each point took about 5 min of wall time, three at a time.
 
 .. list-table::
    :header-rows: 1
 
    * - LO
-     - Conversion gain, redrawn core
-     - S11, redrawn core
-     - Conversion gain, first drawing
-     - S11, first drawing
+     - Conversion gain
+     - S11
    * - 5 GHz
-     - 14.55 dB
-     - -10.04 dB
-     - 14.79 dB
-     - -10.48 dB
+     - 14.76 dB
+     - -9.92 dB
    * - 6 GHz
-     - 14.31 dB
-     - -9.89 dB
      - 14.49 dB
-     - -10.54 dB
+     - -9.88 dB
    * - 7 GHz
-     - 14.03 dB
-     - -9.72 dB
-     - 14.24 dB
-     - -10.41 dB
+     - 14.25 dB
+     - -9.67 dB
    * - 8 GHz
-     - 13.71 dB
-     - -9.52 dB
-     - 13.99 dB
-     - -10.20 dB
+     - 13.98 dB
+     - -9.49 dB
    * - 9 GHz
-     - 13.48 dB
-     - -9.25 dB
-     - 13.71 dB
-     - -10.02 dB
+     - 13.73 dB
+     - -9.24 dB
    * - 10 GHz
-     - 13.15 dB
-     - -9.04 dB
-     - 13.45 dB
-     - -9.81 dB
+     - 13.49 dB
+     - -9.07 dB
 
-The 8 GHz point equals lo8g's tone case at tt in the clean-clone run (13.71 dB and -9.52 dB). The
-gain falls by 0.28 dB a GHz on the redrawn core and by 0.27 dB a GHz on the first drawing; no run
-has yet split that slope into its causes.
+The gain falls by 0.25 dB a GHz. No run has yet split that slope into its causes.
