@@ -19,10 +19,11 @@ port. The port matches 50 ohm in band, while an out-of-band blocker sees a low i
 absorbed by the tail.
 
 The LO is made on chip from a clock at twice its frequency by a buffer, an ECL divide-by-2 and four
-series-gated ECL AND gates. Two resistive-feedback baseband amplifiers give the I and Q outputs. At
-reset a successive-approximation search trims the offset of each output through an 8-bit current
-DAC, from the decision of a preamplified clocked comparator. The circuits are SPICE netlists on the
-kit's npn13G2, rppd and cap_cmim devices, and the search logic is SystemVerilog.
+series-gated ECL AND gates, whose current grows with absolute temperature, as v_T does, to hold the
+drive at the quad's bases on a hot die. Two resistive-feedback baseband amplifiers give the I and Q
+outputs. At reset a successive-approximation search trims the offset of each output through an 8-bit
+current DAC, from the decision of a preamplified clocked comparator. The circuits are SPICE netlists
+on the kit's npn13G2, rppd and cap_cmim devices, and the search logic is SystemVerilog.
 
 2. Block diagram
 ================

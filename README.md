@@ -11,7 +11,8 @@ each switched on for a quarter of the LO period by a 25% pulse on its base, so t
 steered into four baseband paths. Each collector feeds back to its own base through R_FB, and the LO
 reaches the base through C_LO, so the baseband impedance is translated up to the RF port. The LO is
 made on chip from a clock at twice its frequency by a buffer, an ECL divide-by-2 and four ECL AND
-gates. Two resistive-feedback baseband amplifiers give the I and Q outputs, and at reset a
+gates, whose current grows with absolute temperature, as v_T does, to hold the quad's drive on a
+hot die. Two resistive-feedback baseband amplifiers give the I and Q outputs, and at reset a
 successive-approximation search trims the offset of each output through a current DAC, from the
 decision of a preamplified clocked comparator. The datasheet, doc/datasheet.rst, gives every row at
 every corner and the main curves, and the design notes (doc/design_notes.rst) keep the records
