@@ -15,9 +15,12 @@ vblock  rf_s   tone_s sin(0 {blocker} {fblocker} 15n)
 
 * The trapezoidal rule at 1 ps has converged on the tone (halving the step
 * moves a figure by 0.011 dB at most), where gear at 1 ps reads the gain low.
+* One pS from every node to ground lets the whole receiver's operating point
+* converge, which without it failed at ff, 85 C and 3.0 V.
 .control
 set num_threads=1
 option method=trap
+option rshunt=1e12
 set wr_singlescale
 set wr_vecnames
 tran 1p 30n 0 1p

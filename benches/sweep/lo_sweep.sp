@@ -15,10 +15,11 @@ vtone   rf_s    0 sin(0 {tone} {flo+100meg})
 vflo    flo_ghz 0 {flo*1e-9}
 .save v(flo_ghz)
 
-* integrated as lo5g, lo8g and lo10g are
+* integrated and held to ground as lo5g, lo8g and lo10g are
 .control
 set num_threads=1
 option method=trap
+option rshunt=1e12
 set wr_singlescale
 set wr_vecnames
 tran 1p 15n 0 1p
