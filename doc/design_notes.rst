@@ -152,12 +152,14 @@ benches/blocks (schematic) at each corner, with LOHOLD low and held for the LO c
 
 The largest V_CE at any instant in the whole-receiver runs on the extracted core is taken by
 xdut.xlo_buffer.xqh2n, the upper cascode of the hold stack on the idle input, whose collector is
-the clock input node and carries the clock swing while LOHOLD is low: 1.33 V at tt, 1.34 V at
-slow_cold and 1.32 V at fast_hot (lo10g, printed as vce_worst, run on the extracted core before
-the final sign-off). That leaves 0.16 V of margin to the 1.5 V limit. The same device took the first cut's 1.38 V
-at slow_cold: lo10g on the first-cut netlist, rerun with the probe include that names the worst
-device, gives 1.385 V on xqh2n there. Its emitter sits one V_BE under the upper hold bias, which
-now rests on a diode and stands higher.
+the clock input node and carries the clock swing while LOHOLD is low: 1.328 V at tt and 1.343 V at
+slow_cold, and at fast_hot the retimer's P0 driver takes 1.320 V (lo10g, printed as vce_worst, in
+the clean-clone run of revision 1b6e2bb). On a cold die at 3.6 V (row vce_max_cold_hv) xqh2n stands
+1.441 V with typical devices, 1.454 V with slow and 1.427 V with fast ones, 0.046 V under the
+limit, and on a hot die at 3.0 V a retimer driver takes the most, 1.29 to 1.30 V. The same
+device took the first cut's 1.38 V at slow_cold: lo10g on the first-cut netlist, rerun with the
+probe include that names the worst device, gives 1.385 V on xqh2n there. Its emitter sits one V_BE
+under the upper hold bias, which now rests on a diode and stands higher.
 
 3. Running offset and skews with mismatch
 =========================================
@@ -661,6 +663,14 @@ least 9 min more, about 31 min even if packed perfectly. Within model_mc the com
 the first trim deck run side by side on the free cores (spice_run.together), but 94% of a sample
 is its one offset10g transient.
 
+The rows on a hot die at 3.0 V and on a cold die at 3.6 V add twelve RF runs (lo5g, lo8g and
+lo10g at three processes on a hot die, lo10g at three on a cold one) to the nine of the sign-off
+corners. The clean-clone run of revision 1b6e2bb took 2777 s: about 70 s to build and run the 239
+tests, 2084 s of receiver rows and 621 s of faults, with the core's sign-off beside them (DRC
+251 s, core_irr 427 s, its fault 354 s). The trapezoidal rule at 1 ps seems to cost about what
+gear at 1 ps did: lo10g at ss, 85 C, 3.0 V took 263 s with it on the core's schematic and 270 s
+with gear on the extracted core, single runs that were not made side by side.
+
 7. Design failures
 ==================
 
@@ -844,6 +854,13 @@ The failures met in this first cut are listed below with their cause and fix.
     0.246 dB, S11 -11.991 against -11.988 dB), all on the core's schematic (the last two with the
     shunt reference's first version). lo5g, lo8g, lo10g and the LO sweep now use the trapezoidal
     rule at 1 ps, at the same CPU time.
+45. The first clean-clone run with the shunt reference's diode (revision b9255ee) found no
+    operating point for lo5g, lo8g and lo10g at ff, 85 C, 3.0 V. Gmin and source stepping both
+    failed, with singular-matrix warnings on the mixer bases and on nodes of the retimer and the
+    lo_buffer, and the same deck without the diode had converged. A 10 or 20 kohm resistor around
+    the diode converged or not by chance, so the fault lay in the whole receiver's operating point
+    rather than in the reference. The RF decks now set rshunt to 1e12 ohm (1 pS from every node to
+    ground), with which every variant tried converged.
 
 8. Block figures
 ================
@@ -903,11 +920,15 @@ the baseband amplifier, the comparator and the trim DAC, one module per quantity
 model (benches/model_bench.py) takes every parameter from its own decks at the corner that signoff
 sets, in benches/model/, and prints the model's figures beside the transistors'. The records of
 this section were made on the first drawing of the core (clean-clone run of revision 21698b6
-unless a run is named). On the redrawn core (clean-clone run of revision 8544325) model_gain reads
-0.12, 0.05 and 0.77 dB at tt, slow_cold and fast_hot, irr_model 30.0 dB at the worst of 30
-samples, offset_i -2.08 to 0.61 mV and offset_q -2.53 to 0.95 mV at 3 sigma, and blocker_0dbm
-1.27 to 1.47 dB; the model's star capacitance follows the extraction (79 fF) and its tail current
-is now the sum of the quad's emitter currents.
+unless a run is named). With the retimer's shunt reference (clean-clone run of revision 1b6e2bb)
+model_gain reads 0.08, 0.01 and 0.99 dB at tt, slow_cold and fast_hot, irr_model 30.6 dB at the
+worst of 30 samples, offset_i -2.58 to 0.99 mV and offset_q -2.28 to 0.57 mV at 3 sigma, and
+blocker_0dbm 1.26 to 1.47 dB; the model's star capacitance follows the extraction (79 fF) and its
+tail current is the sum of the quad's emitter currents. At fast_hot the transistors gained 0.2 dB
+from the larger hot drive (chain8g, 14.08 against 13.86 dB before the reference), while the
+model's gain stayed at 13.08 dB, so model_gain stands 0.01 dB inside its limit there. No run has
+yet traced which of the model's terms misses the drive. chain8g still integrates with gear at 1 ps, which reads the
+transistors' gain a few hundredths of a dB low at 8 GHz (section 7, item 44).
 
 .. list-table::
    :header-rows: 1

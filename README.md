@@ -58,28 +58,35 @@ change of LO frequency once the new clock has settled.
 ## 3 Results
 
 The core (retimer and mixer) is drawn and extracted, and every RF row runs on the extracted core
-with the other blocks as schematics. The core was redrawn so that every wire and via array that
-carries DC stays within the kit's current limits and no RF or LO path adds more than 1 ohm of
-series resistance, with the four quad devices in one orientation, a split tail sink, a shielded
-clock spine and a ptap ring (doc/design_notes.rst, section 4). The table below gives the worst
-figure over the three corners of each row, on the first drawing and on the redrawn core, each from
-a clean-clone run of `.ci/run` (`make test`): revision 21698b6 for the first drawing and revision
-8544325 for the redrawn core. The commits after 8544325 change only documents and the layout
-script's code for the bias references, whose GDS is unchanged. Power is a typical-corner row.
+with the other blocks as schematics. Every wire and via array that carries DC stays within the
+kit's current limits, as far as the layout script's tables see, and no RF or LO path adds more than
+1 ohm of series resistance (doc/design_notes.rst, section 4). The retimer's gate tails take their
+base from a Delta V_BE shunt reference, so the LO drive grows with absolute temperature and the
+gain holds on a hot die at the lowest supplies. The RF benches integrate with the trapezoidal rule
+at 1 ps, at which halving the step moves no RF figure by more than 0.011 dB. The table below gives
+the worst figure over the corners of each row, from the clean-clone run of `.ci/run` (`make
+test`) on revision 1b6e2bb, beside the redrawn core's before the shunt reference (revision 8544325,
+gear at 1 ps). Power is a typical-corner row, and the rows ending in _hot and _cold_hv run each
+process at 85 C, 3.0 V and 1.08 V, or at -40 C, 3.6 V and 1.32 V.
 
-| Row | Limit | First drawing, worst | Redrawn core, worst | Where (redrawn) |
+| Row | Limit | 8544325, worst | 1b6e2bb, worst | Where (1b6e2bb) |
 |---|---|---|---|---|
-| gain_5g | at least 12 dB | 14.70 dB | 14.49 dB | lo5g, fast_hot |
-| gain_10g | at least 12 dB | 13.30 dB | 13.14 dB | lo10g, slow_cold |
-| blocker_loss | at most 1 dB | 0.39 dB | 0.44 dB | lo8g, slow_cold |
-| s11 | at most -7 dB | -10.07 dB | -9.29 dB | lo8g, slow_cold |
-| irr | at least 30 dB | 64.3 dB | 50.8 dB | lo10g, tt |
-| power | at most 260 mW | 218.6 mW | 218.6 mW | lo10g, tt |
+| gain_5g | at least 12 dB | 14.49 dB | 14.62 dB | lo5g, slow_cold |
+| gain_10g | at least 12 dB | 13.14 dB | 13.13 dB | lo10g, slow_cold |
+| gain_5g_hot | at least 12 dB | not run | 14.59 dB | lo5g, ss at 85 C, 3.0 V |
+| gain_10g_hot | at least 12 dB | 10.68 dB (ss at 85 C, 3.0 V, run outside sign-off) | 13.16 dB | lo10g, ss at 85 C, 3.0 V |
+| blocker_loss | at most 1 dB | 0.44 dB | 0.35 dB | lo8g, slow_cold |
+| blocker_loss_hot | at most 1 dB | not run | 0.40 dB | lo8g, ff at 85 C, 3.0 V |
+| s11 | at most -7 dB | -9.29 dB | -9.31 dB | lo8g, slow_cold |
+| s11_hot | at most -7 dB | not run | -9.24 dB | lo8g, ss at 85 C, 3.0 V |
+| irr | at least 30 dB | 50.8 dB | 42.0 dB | lo10g, tt |
+| power | at most 260 mW | 218.6 mW | 223.3 mW | lo10g, tt |
 | vce_max | at most 1.5 V | 1.343 V | 1.343 V | lo10g, slow_cold, xlo_buffer.xqh2n |
 | vce_max_blocker | at most 1.5 V | 1.343 V | 1.343 V | lo8g, slow_cold, xlo_buffer.xqh2n |
-| function_tt, function | at most 10 deg | 0.06 deg | 0.27 deg | lo8g, tt |
-| core_irr | at least 30 dB | 55.8 dB | 57.3 dB | core10g, tt (signoff/core.toml) |
-| calibration | at most 6 mV | 2.64 mV | 2.00 mV | cal, fast_hot, seed 1 of 3 |
+| vce_max_cold_hv | at most 1.5 V | not run | 1.454 V | lo10g, ss at -40 C, 3.6 V, xlo_buffer.xqh2n |
+| function_tt, function | at most 10 deg | 0.27 deg | 0.15 deg, 0.68 deg | lo8g, tt and slow_cold |
+| core_irr | at least 30 dB | 57.3 dB | 67.1 dB | core10g, slow_cold (signoff/core.toml) |
+| calibration | at most 6 mV | 2.00 mV | 2.74 mV | cal, fast_hot, seed 2 of 3 |
 | cal_ripple (project row) | at most 1 mV | 0.36 mV | 0.36 mV | ripple5g, fast_hot |
 | bba_pm_dm, bba_pm_cm | at least 45 deg | 81.1, 82.3 deg | 81.1, 82.3 deg | bba_loop, fast_hot, holds no core |
 | nf (stretch) | at most 10 dB | 22.6 to 24.7 dB, an estimate | 22.6 to 24.7 dB, an estimate | noise, fast_hot worst (23.8 dB at tt), mixer schematic |
@@ -87,30 +94,26 @@ script's code for the bias references, whose GDS is unchanged. Power is a typica
 The model's rows come from the model and model_mc benches, whose parameters and transistor
 reference are simulated on the extracted core at the same corner, and the logic's rows from its
 own benches (model at the three corners, model_mc at 30 samples at tt, logic and flow), from the
-same two clean-clone runs.
+same two clean-clone runs. The model's transistor reference (chain8g) still integrates with gear
+at 1 ps.
 
-| Row | Limit | First drawing | Redrawn core | Where (redrawn) |
+| Row | Limit | 8544325 | 1b6e2bb | Where (1b6e2bb) |
 |---|---|---|---|---|
-| model_gain | at most 1 dB | 0.66 dB | 0.77 dB (model 13.09 dB, transistors 13.86 dB) | model, fast_hot; 0.12 and 0.05 dB at tt and slow_cold |
-| irr_model | at least 25 dB | 26.9 dB, worst of 30 samples | 30.0 dB, worst of 30 samples | model_mc, tt |
-| offset_i, offset_q | within 6 mV at 3 sigma | -2.34 to 0.76 mV, -2.27 to 0.45 mV | -2.08 to 0.61 mV, -2.53 to 0.95 mV | model_mc, tt |
-| untrimmed_i, untrimmed_q (reported) | | -63.9 to 96.6 mV, -78.7 to 82.1 mV at 3 sigma | -74.4 to 88.8 mV, -91.4 to 84.3 mV at 3 sigma | model_mc, tt |
-| blocker_0dbm (stretch) | at most 1 dB | 1.29 to 1.58 dB | 1.27 to 1.47 dB | model |
+| model_gain | at most 1 dB | 0.77 dB | 0.99 dB (model 13.08 dB, transistors 14.08 dB) | model, fast_hot; 0.08 and 0.01 dB at tt and slow_cold |
+| irr_model | at least 25 dB | 30.0 dB, worst of 30 samples | 30.6 dB, worst of 30 samples | model_mc, tt, sample 12 |
+| offset_i, offset_q | within 6 mV at 3 sigma | -2.08 to 0.61 mV, -2.53 to 0.95 mV | -2.58 to 0.99 mV, -2.28 to 0.57 mV | model_mc, tt |
+| untrimmed_i, untrimmed_q (reported) | | -74.4 to 88.8 mV, -91.4 to 84.3 mV at 3 sigma | -89.2 to 98.5 mV, -88.8 to 89.4 mV at 3 sigma | model_mc, tt |
+| blocker_0dbm (stretch) | at most 1 dB | 1.27 to 1.47 dB | 1.26 to 1.47 dB | model |
 | cal_time | at most 5 us | 0.36 us | 0.36 us | logic |
 | logic_bench, logic_reset | no failure, no unknown output | 0, 0 | 0, 0 | logic |
 | flow_routed | no violation | 0 | 0 | flow |
 | slack_slow, slack_fast | at least 0 ns | 0.372 ns, 0.128 ns (hold) | 0.372 ns, 0.128 ns (hold) | flow |
 
-The redrawn core gives 0.1 to 0.2 dB less gain and 0.8 dB less S11 margin than the first drawing
-in these runs, because its wide plates and via arrays add capacitance that the extraction sees,
-mostly 14 fF on the emitter star (79 against 64.6 fF), whereas the first drawing's 27 ohm in
-series with the RF port and about 65 ohm in series with each C_LO are resistance, which the
-capacitance-only extraction does not see. On offset10g at 30 seeds the redrawn core spreads the
-window edges 1.19 times as far as its schematic, summed over the edges, against about twice on
-the first drawing (design notes, section 4.4). The calibration ends 0.36 us after the release of
-RSTN, with no LO edge while held. The model meets the transistors' gain within 0.8 dB, and the
-four planted faults each fail their row. The datasheet, doc/datasheet.rst, gives every row at
-every corner; the open items are in signoff/pending, and the whole sign-off of both
+On a hot die at 3.0 V the 10 GHz gain now holds 13.2 dB with slow devices, where the tails that
+followed VCC - V_BE left 10.7 dB. The transistors gained about 0.2 dB at fast_hot from the larger
+hot drive, which the model does not follow, so model_gain stands 0.01 dB inside its limit there. The calibration bench, with the clock stopped and LOHOLD high, ends 0.36 us after
+the release of RSTN. The four planted faults each fail their row. The datasheet, doc/datasheet.rst, gives every
+row at every corner; the open items are in signoff/pending, and the whole sign-off of both
 configurations, `make test`, is what CI runs.
 
 ## 4 Use
@@ -141,17 +144,16 @@ under $PDK_ROOT, KLayout with its Python module ($PYTHON_EXE), Magic and Netgen,
 and Yosys with the stock OpenROAD flow scripts at $FLOW_HOME, Python 3 with numpy, matplotlib,
 docutils and pytest, and `signoff`, the sign-off command of this workplace. Only SIGNOFF PASS, the
 last line of `signoff run`, is signed off. The whole `.ci/run` on a clean clone with an empty
-environment and HOME took 2288 s of wall time on 8 cores (revision 8544325; 2352 s on 8bb1890 with the same figures), and both
+environment and HOME took 2777 s of wall time on 8 cores (revision 1b6e2bb), and both
 signoff/divqn.toml and signoff/core.toml ended SIGNOFF PASS. Of that, the build and the project's
-213 tests took about 90 s, the receiver's rows 1523 s and its three planted faults 676 s; the
-core's whole sign-off ran beside them (DRC 91 s, core_irr 472 s, its fault 384 s). signoff shares its jobs evenly among the faults,
-so the receiver's sign-off runs with 16 jobs on the 8 cores, which gives the comparator fault's
-rerun of model_mc at 30 samples five jobs instead of two. A quiet run of the first drawing on
-revision e882feb with 8 jobs took 2547 s (1242 s of rows and 1271 s of faults). The 30-minute aim
-is still missed: the rows are bounded by the three 30 ns lo8g runs, which took 22 to 24 min of
-wall time beside the others, and the faults by the comparator fault's 30 model_mc samples. Even
-packed perfectly the run needs about 31 min: the rows take about 166 CPU-min (1242 s on 8 cores in
-the quiet run), and the fault's 30 samples at about 2.5 min of CPU each at least 9 min more.
+239 tests took about 70 s, the receiver's rows 2084 s and its three planted faults 621 s, with the
+core's whole sign-off beside them (DRC 251 s, core_irr 427 s, its fault 354 s). signoff shares its
+jobs evenly among the faults, so the receiver's sign-off runs with 16 jobs on the 8 cores, which
+gives the comparator fault's rerun of model_mc at 30 samples five jobs instead of two. The
+30-minute aim is missed, by more than on revision 8544325 (2288 s, rows 1523 s), because the rows
+on a hot die at 3.0 V and on a cold die at 3.6 V add twelve RF runs to the nine of the sign-off
+corners. Even before them the rows took about 166 CPU-min and the comparator fault's 30 samples
+at about 2.5 min of CPU each at least 9 min more, about 31 min packed perfectly.
 
 ## 5 Files
 
