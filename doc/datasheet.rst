@@ -190,7 +190,7 @@ offset_i and offset_q).
 8. Layout
 =========
 
-The core, the retimer with the mixer, is drawn by layout/core.py as one cell of 291 by 242 um. The
+The core, the retimer with the mixer, is drawn by layout/core.py as one cell of 297 by 242 um. The
 script places the kit's npn13G2, rppd and cmim PCells at the sizes of the circuit files and draws
 its own straight wires and via arrays. The four quad devices sit unmirrored in a 2 by 2 square,
 with P0 and P180 on one diagonal and P90 and P270 on the other, so the I pair and the Q pair share
@@ -202,9 +202,11 @@ retimer's shunt reference and the mixer tail's reference sit in a band at the ea
 and via array that the script's tables list is within the kit's average current limits at the
 currents of fast_hot, and no RF or LO signal path adds more than 1 ohm by those tables. The script
 prints both tables and stops with an error on a net over its limit (design notes, section 4). The
-tables are kept from the script's own list of what it draws, and signoff/pending names two defects
-they miss, the mixer reference diode's collector stub and the star's TopVia1 cuts that do not land
-on Metal5. `signoff run signoff/core.toml` reports zero DRC errors and an LVS match. The other
+tables are kept from the script's own list of what it draws, and signoff/pending names a defect
+they miss, the mixer reference diode's collector stub. On the shapes it has written, the script
+also stops on a via cut that its metals do not enclose by the kit's least enclosure, and on a
+TopMetal2 line wider than 5 um that runs beside another for more than 50 um closer than 5 um
+(section 9). `signoff run signoff/core.toml` reports zero DRC errors and an LVS match. The other
 blocks are not drawn.
 
 .. figure:: core_layout.png
@@ -235,6 +237,17 @@ which builds the calibration logic and the core's layout, runs the project's tes
 configurations side by side and prints signoff/pending. Only SIGNOFF PASS, the last line of
 `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, and no release is cut while a binding row stands there.
+
+The kit's DRC deck, which `signoff run` applies to the drawn core, does not flag two of the kit's
+rules there. Its TV1.c is an enclosed check, which passes a TopVia1 cut that crosses or misses
+Metal5, and its TM2.bR, the 5 um space beside a TopMetal2 line wider than 5 um over a run of more
+than 50 um, finds no pair where two 6 um straps stand 2 um apart for 138 um. Both gave 0 errors
+on the core of revision fb2c936, on which the layout script's present checks find 90 such cuts and
+the two pairs.
+Those checks therefore stand in for the two rules: every cut of every via level is tested against
+the kit's least enclosure on all sides (V1.c, Vn.c, Mn.c, TV1.c, TV1.d, TV2.c, TV2.d), and the
+TopMetal2 wide-line space is measured on the written shapes. The wider enclosure on two opposite
+sides of a Via1 to Via4 cut is left to the kit's deck.
 
 Records too long for CI use `make` targets outside sign-off. These are the LO sweep of section 6,
 the 30-sample running-offset run on the extracted core and on its schematic (`make offset10g`,

@@ -227,7 +227,7 @@ for the worst of the same 30 seeds, which meets irr_model.
 4. Drawn core
 =============
 
-layout/core.py draws the retimer and the mixer as one cell of 291 by 242 um (70 354 um2), placing
+layout/core.py draws the retimer and the mixer as one cell of 297 by 242 um (71 807 um2), placing
 the kit's npn13G2, rppd and cmim PCells and its own straight wires and via arrays. It takes every
 PCell's size from circuits/retimer.sp and circuits/mixer.sp. The four quad devices sit in a 2 by 2
 square with P0 and P180 on one diagonal, all four placed unmirrored. Each path's wiring (C_LO,
@@ -244,7 +244,12 @@ bridge across it, and the RF feed reaches it on TopMetal1 from the coupling capa
 edge. A ptap ring surrounds the quad, the tail and the C_LOs. The AND gates keep one quadrant each,
 mirrored about both axes, with the clock pair nearest the spine and the driver over its C_LO. The
 supplies come in on TopMetal2 straps at both side edges and TopMetal1 rails over each pair of
-gates. `signoff run signoff/core.toml` reports zero DRC errors and an LVS match (90 devices,
+gates. The straps are 6 um wide for three TopVia2 cuts at each rail, and the VSS strap stands 5 um
+outside the VCC strap, the kit's space beside a TopMetal2 line wider than 5 um over a run of more
+than 50 um. Each TopVia1 pad of the star has Metal5 under its whole area, so that every cut lands
+on both metals; the script stops on any cut of any via level that its metals do not enclose by the
+kit's least enclosure, and on a TopMetal2 pair closer than that space, both measured on the shapes
+it has written (datasheet, section 9). `signoff run signoff/core.toml` reports zero DRC errors and an LVS match (90 devices,
 13 ports). doc/core_layout.png shows the whole cell and doc/core_centre.png its centre.
 
 4.1 Current density
@@ -377,11 +382,11 @@ right-hand quad devices through the bridge as well.
      - First drawing
      - Largest terms
    * - RF port to the left-hand quad devices
-     - 0.843 ohm
+     - 0.850 ohm
      - about 27 ohm
-     - TopMetal1 feed 0.283, TopVia1 0.110, Via2 to Via4 over the emitter strip 0.306
+     - TopMetal1 feed 0.290, TopVia1 0.110, Via2 to Via4 over the emitter strip 0.306
    * - RF port to the right-hand quad devices
-     - 0.934 ohm
+     - 0.941 ohm
      - about 27 ohm
      - the same, and the bridge across the spine 0.091
    * - P0 driver emitter to C_LO
@@ -421,7 +426,7 @@ capacitors), beside the schematic's estimates.
      - 5 fF
    * - emitter star
      - 64.6 fF
-     - 79.0 fF
+     - 80.1 fF
      - 40 fF
    * - CK, CKB
      - 81 fF each, 43 fF of it between them
@@ -437,9 +442,10 @@ and above all the emitter star. core10g on the core's schematic at tt, with capa
 kind at a time, lost 0.75 dB of tone at the baseband nodes for 47 fF more on the star, 0.07 dB
 for 6 fF more on each P wire and 0.01 dB for 14 fF more on each baseband node, so the star
 dominates at 10 GHz (about 0.016 dB a fF). The redraw therefore keeps the collector and base plates
-0.78 um off the emitter strip, takes the emitter's Metal3 to Metal5 over the strip alone, and
-keeps the tail's emitter plate 1.2 um under its collector stack. That took the star from 111 to
-119 fF, in the first redrawn versions, to 79 fF, against 64.6 fF on the first drawing, whose 27 ohm in
+0.78 um off the emitter strip, takes the emitter's Metal3 to Metal5 over the strip alone, with
+Metal5 beyond it only under the TopVia1 pad where the link meets the row, and keeps the tail's
+emitter plate 1.2 um under its collector stack. That took the star from 111 to 119 fF, in the
+first redrawn versions, to 80.1 fF, against 64.6 fF on the first drawing, whose 27 ohm in
 series with the port and 65 ohm with each C_LO the extraction does not show. On the redrawn core
 core10g gives 3.82 mV of tone on I at tt, 0.26 dB under the first drawing's 3.93 mV, and 57.3,
 69.5 and 72.7 dB of image rejection at tt, slow_cold and fast_hot (`signoff run
@@ -829,7 +835,7 @@ The failures met in this first cut are listed below with their cause and fix.
     the first drawing (core10g, tt), which core10g on the schematic with added capacitors traced
     to the emitter star: 111 to 119 fF against 64.6 fF, from Metal4 and Metal5 plates over the
     quad devices and collector and base plates 0.24 um from the emitter strip. With the plates
-    moved off the strip the star is 79 fF (section 4.3).
+    moved off the strip the star is 80.1 fF (section 4.3).
 41. The first deck that make offset10g-schematic wrote under build/ kept offset10g's ../circuits
     includes, which signoff could not find from there; the sed that renames the base probes now
     rewrites the includes too.

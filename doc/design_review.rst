@@ -273,7 +273,7 @@ steps and are not listed yet.
        more than 1 ohm. layout/core.py computes the series resistance of each path from its cut
        counts and wire lengths and prints it.
      - Series resistance table of layout/core.py, kept in the design notes, section 4.2. Largest
-       path: 0.934 ohm, the RF port to the right-hand quad devices; C_LO to base 0.755 ohm and
+       path: 0.941 ohm, the RF port to the right-hand quad devices; C_LO to base 0.755 ohm and
        driver to C_LO 0.565 ohm. s11 and the gain rows run on the redrawn core in CI.
    * - DR25
      - In offset10g at 30 seeds the window widths spread with sigmas of 1.60 to 1.90 ps on the

@@ -429,7 +429,8 @@ VSS_RAIL = (GATE_Y + 33.0, GATE_Y + 36.0)
 VCC_RAIL = (GATE_Y + 38.0, GATE_Y + 41.0)
 CBB_Y = VCC_RAIL[1]
 EDGE = 100.0                         # baseband pins
-STRAPS = {"vcc": (101.0, 107.0), "vss": (109.0, 115.0)}
+# VSS 5 um outside VCC, the space beside a wide TopMetal2 line (WIDE_SPACE)
+STRAPS = {"vcc": (101.0, 107.0), "vss": (112.0, 118.0)}
 RING = (39.0, 20.5)                  # ptap ring, outer half width and half height
 # Spine. Every gate needs both clock phases on tracks that run away from the
 # spine, so each phase has two bars in each half, one either side, 2 um apart.
@@ -478,12 +479,12 @@ def quad_path(layout):
     end = QUAD_X + FEEDBACK_DX
 
     # Emitter to the star: Metal3 to Metal5 over the strip alone, so that the star
-    # keeps off the base and collector plates beside it, and TopMetal1 at the link.
+    # keeps off the base and collector plates beside it, and Metal5 with
+    # TopMetal1 over the junction with the link.
     via2 = quad.emitter_cuts()
     plates = sheet.stack(quad.left, -0.785, quad.right, 0.77, 3, 5, "emitter")
     sheet.rect(4, LINK[0], -0.785, quad.left, 0.77, "emitter")
-    sheet.rect(5, LINK[0], -0.785, quad.left, 0.77, "emitter")
-    top = sheet.stack(LINK[0], -JUNCTION, LINK[1] + 1.6, JUNCTION, 5, TOP1, "emitter", skip_low=True)
+    top = sheet.stack(LINK[0], -JUNCTION, LINK[1] + 1.6, JUNCTION, 5, TOP1, "emitter")
     for via, count in [(2, via2), (3, plates[3]), (4, plates[4]), (5, top[5])]:
         LEDGER.cuts("emitter", "quad emitter", via, count, PATH_MA)
     emitter_path = cut_terms({5: top[5], 4: plates[4], 3: plates[3], 2: via2})
@@ -673,7 +674,7 @@ def tail_half(sheet, side):
     found = sheet.stack(tail.left, PLATE_GAP, tail.right, 3.4, 2, 5, "emitter", skip_low=True)
     link = (LINK[0], LINK[1]) if sign > 0 else (-LINK[1], -LINK[0])
     inner_x = link[0] if sign > 0 else link[1]
-    top = sheet.stack(min(inner_x, tail.left), 0.6, max(inner_x, tail.right), 3.8, 5, TOP1, "emitter", skip_low=True)
+    top = sheet.stack(min(inner_x, tail.left), 0.6, max(inner_x, tail.right), 3.8, 5, TOP1, "emitter")
     if side == "right":
         LEDGER.cuts("emitter", "tail half collector", 1, via1, HALF_MA)
         record("tail half collector", "emitter", found, HALF_MA)
@@ -1282,9 +1283,59 @@ def clashes(sheet):
     return found
 
 
+# the kit's least enclosure of each via on every side by the metal below and
+# above (V1.c, Vn.c, Mn.c, TV1.c, TV1.d, TV2.c, TV2.d); the wider enclosure on
+# two opposite sides is left to the kit's decks
+ENCLOSED = {1: (0.01, 0.005), 2: (0.005, 0.005), 3: (0.005, 0.005), 4: (0.005, 0.005), 5: (0.10, 0.42),
+            6: (0.50, 0.50)}
+# TopMetal2 lines wider than 5 um keep 5 um from their neighbours over a run of
+# more than 50 um: metal, width, run and space
+WIDE_SPACE = {TOP2: (5.0, 50.0, 5.0)}
+
+
+def written(layout, cell, layer):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+
+
+def unlanded(layout, cell):
+    """Cuts of the written cell that the metals below and above do not enclose by their enclosures."""
+    found = []
+    for via, layer in VIAS.items():
+        cuts = written(layout, cell, layer)
+        for metal, enclosure in zip([via, via + 1], ENCLOSED[via]):
+            plate = written(layout, cell, METALS[metal]).merged()
+            grown = db.Region([polygon.bbox().enlarged(round(enclosure * 1000), round(enclosure * 1000))
+                               for polygon in cuts.each()])
+            grown.merged_semantics = False
+            missed = grown.not_inside(plate)
+            if not missed.is_empty():
+                centre = missed.bbox().center()
+                found.append(f"{VIA_NAMES[via]}: {missed.count()} cuts without {enclosure:g} um of {NAMES[metal]} "
+                             f"around them, within ({missed.bbox().left / 1000:g}, {missed.bbox().bottom / 1000:g}) "
+                             f"to ({missed.bbox().right / 1000:g}, {missed.bbox().top / 1000:g}), "
+                             f"centre ({centre.x / 1000:g}, {centre.y / 1000:g})")
+    return found
+
+
+def crowded(layout, cell):
+    """Wide lines of the written cell closer to a neighbour than their space over a long run."""
+    found = []
+    for metal, (width, run, space) in WIDE_SPACE.items():
+        shapes = written(layout, cell, METALS[metal]).merged()
+        half = round(width * 500)
+        wide = shapes.sized(-half).sized(half)
+        pairs = shapes.space_check(round(space * 1000), False, db.Region.Projection, None, round(run * 1000) + 1)
+        for pair in pairs.each():
+            if not wide.interacting(db.Edges([pair.first, pair.second])).is_empty():
+                centre = pair.bbox().center()
+                found.append(f"{NAMES[metal]}: lines closer than {space:g} um beside a line wider than {width:g} um "
+                             f"over more than {run:g} um at ({centre.x / 1000:g}, {centre.y / 1000:g})")
+    return found
+
+
 # Pictures: the whole core and its centre, with the labels that
 # tools/core_pictures.py writes over them
-VIEWS = {"whole": (db.DBox(-175.0, -128.0, 150.0, 128.0), 1170, 922),
+VIEWS = {"whole": (db.DBox(-179.0, -128.0, 146.0, 128.0), 1170, 922),
          "centre": (db.DBox(-42.0, -22.0, 42.0, 22.0), 1260, 660)}
 SHOWN = {1, 8, 10, 30, 50, 67, 126, 134, 36}     # Activ, metals, MIM
 
@@ -1299,7 +1350,7 @@ def labels():
              ("P270 gate", gate_x, -gate_y), ("quad, star, tail", 0.0, 0.0), ("bias", 70.0, -15.0),
              ("C_RF", CRF_X + size_rf / 2, 0.0), ("C_BB I+", 8.0 + width / 2, CBB_Y + width / 2),
              ("C_BB Q+", -8.0 - width / 2, CBB_Y + width / 2), ("C_BB I-", -8.0 - width / 2, -CBB_Y - width / 2),
-             ("C_BB Q-", 8.0 + width / 2, -CBB_Y - width / 2), ("VCC, VSS straps", 126.0, -60.0),
+             ("C_BB Q-", 8.0 + width / 2, -CBB_Y - width / 2), ("VCC, VSS straps", 122.0, -60.0),
              ("spine", 0.0, SOUTH + 6.0)]
     clo = QUAD_X + CLO_DX + size("mixer_path", "xc_lo", "w") / 2
     centre = [("quad P0", QUAD_X + 4.6, ROW + 3.2), ("quad P90", -QUAD_X - 4.6, ROW + 3.2),
@@ -1338,9 +1389,10 @@ def main(argv):
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     top, legs = core(layout)
-    problems = clashes(top)
+    problems = [f"clash: {problem}" for problem in clashes(top)]
+    problems += [f"error: {problem}" for problem in unlanded(layout, top.cell) + crowded(layout, top.cell)]
     for problem in problems:
-        print(f"clash: {problem}", file=sys.stderr)
+        print(problem, file=sys.stderr)
     failed = LEDGER.report()
     print("Clock legs, spine to base, before the stubs that make each gate's pair equal")
     for (phase, role), (length, *_) in sorted(legs.items()):

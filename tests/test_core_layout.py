@@ -1,6 +1,6 @@
 # ==========================================================================
 # test_core_layout.py
-# Layout script: tables, cut arrays, a narrowed star, bad sizes
+# Layout script: tables, cut arrays, landed cuts, wide-line space, bad sizes
 # ==========================================================================
 
 import os
@@ -11,7 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PYTHON = os.environ.get("PYTHON_EXE") or shutil.which("python3")
-PATCH = ROOT / "tests" / "cases" / "layout" / "narrow_star.patch"
+CASES = ROOT / "tests" / "cases" / "layout"
+PATCH = CASES / "narrow_star.patch"
 
 
 def tree(tmp_path):
@@ -78,6 +79,28 @@ def test_narrowed_star_fails(tmp_path):
     assert "UNDER LIMIT" in result.stdout
 
 
+def patched(tmp_path, name):
+    folder = tree(tmp_path)
+    applied = subprocess.run(["patch", "-p1", "-i", str(CASES / name)], cwd=folder, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    return draw(folder)
+
+
+def test_unlanded_star_cuts_fail(tmp_path):
+    result = patched(tmp_path, "unlanded_star_cuts.patch")
+    assert result.returncode == 1
+    errors = [line for line in result.stderr.splitlines() if line.startswith("error: TopVia1")]
+    assert len(errors) == 1 and "without 0.1 um of Metal5" in errors[0], result.stderr
+
+
+def test_close_straps_fail(tmp_path):
+    result = patched(tmp_path, "close_straps.patch")
+    assert result.returncode == 1
+    errors = sorted(line for line in result.stderr.splitlines() if line.startswith("error: TopMetal2"))
+    assert len(errors) == 2, result.stderr
+    assert errors[0].endswith("at (-108, 0)") and errors[1].endswith("at (108, 0)")
+
+
 def test_missing_size_fails(tmp_path):
     folder = tree(tmp_path)
     mixer = folder / "circuits" / "mixer.sp"
@@ -124,3 +147,31 @@ def test_ledger_flags_only_what_is_over():
     assert len(failed) == 2
     assert failed[0].startswith("FAILED b array") and failed[1].startswith("FAILED p:")
     assert "1.100 ohm" in failed[1]
+
+
+def test_landing_and_wide_space_known_answers():
+    out = snippet("""
+        layout = db.Layout()
+        layout.dbu = 0.001
+        sheet = core.Sheet(layout, "probe")
+        # TopVia1 cuts with 0.11 and 0.09 um of Metal5 on the west, 0.42 um of TopMetal1
+        for x, margin in [(0.0, 0.11), (10.0, 0.09)]:
+            sheet.rect(5, x - margin, -1.0, x + 2.0, 1.0, "a")
+            sheet.rect(core.TOP1, x - 0.42, -1.0, x + 2.0, 1.0, "a")
+            sheet.cell.shapes(layout.layer(*core.VIAS[5])).insert(db.DBox(x, -0.21, x + 0.42, 0.21))
+        for line in core.unlanded(layout, sheet.cell):
+            print("UNLANDED", line)
+        # TopMetal2: 6 um lines 4.9 um apart over 60 um, 6 um lines 5.0 um apart,
+        # 6 um lines 4.9 um apart over 49 um, and 4.9 um lines 2 um apart
+        for x, width, gap, run in [(0, 6.0, 4.9, 60.0), (100, 6.0, 5.0, 60.0), (200, 6.0, 4.9, 49.0),
+                                   (300, 4.9, 2.0, 60.0)]:
+            sheet.rect(core.TOP2, x, 0.0, x + width, run, "a")
+            sheet.rect(core.TOP2, x + width + gap, 0.0, x + 2 * width + gap, run, "b")
+        for line in core.crowded(layout, sheet.cell):
+            print("CROWDED", line)
+    """)
+    unlanded = [line for line in out.splitlines() if line.startswith("UNLANDED")]
+    assert len(unlanded) == 1 and "TopVia1: 1 cuts without 0.1 um of Metal5" in unlanded[0], out
+    assert "(10.21, 0)" in unlanded[0]
+    crowded = [line for line in out.splitlines() if line.startswith("CROWDED")]
+    assert len(crowded) == 1 and crowded[0].endswith("at (8.45, 30)"), out
