@@ -444,12 +444,14 @@ for 6 fF more on each P wire and 0.01 dB for 14 fF more on each baseband node, s
 dominates at 10 GHz (about 0.016 dB a fF). The redraw therefore keeps the collector and base plates
 0.78 um off the emitter strip, takes the emitter's Metal3 to Metal5 over the strip alone, with
 Metal5 beyond it only under the TopVia1 pad where the link meets the row, and keeps the tail's
-emitter plate 1.2 um under its collector stack. That took the star from 111 to 119 fF, in the
+emitter plate 1.2 um under its collector stack (0.4 um under the Metal5 of the star's TopVia1 pad
+over the tail). That took the star from 111 to 119 fF, in the
 first redrawn versions, to 80.1 fF, against 64.6 fF on the first drawing, whose 27 ohm in
 series with the port and 65 ohm with each C_LO the extraction does not show. On the redrawn core
-core10g gives 3.82 mV of tone on I at tt, 0.26 dB under the first drawing's 3.93 mV, and 57.3,
-69.5 and 72.7 dB of image rejection at tt, slow_cold and fast_hot (`signoff run
-signoff/core.toml`).
+of revision 349d788, with the retimer's shunt reference, core10g gives 3.91 mV of tone on I at tt
+and 72.0, 65.2 and 72.6 dB of image rejection at tt, slow_cold and fast_hot (`signoff run
+signoff/core.toml` in its clean-clone run); the first redrawn core, before the shunt reference,
+gave 3.82 mV against the first drawing's 3.93 mV.
 
 4.4 Clock and matching
 ----------------------
@@ -662,10 +664,10 @@ among the three faults gives the comparator fault five jobs. The clean-clone run
 build and run the 213 tests, 1523 s of receiver rows
 and 676 s of faults, with the core's sign-off beside them (DRC 91 s, core_irr 472 s, its fault
 384 s). The rows are bounded by the three lo8g runs (30 ns each), which took 22 to 24 min of wall
-time among the 16 jobs, and the faults by the comparator fault's 30 model_mc samples; the
-30-minute aim is not met, and cannot be by sharing cores alone: the rows take about 166 CPU-min
-(1242 s on 8 cores in the quiet run) and the fault's 30 samples at about 2.5 min of CPU each at
-least 9 min more, about 31 min even if packed perfectly. Within model_mc the comparator sweep and
+time among the 16 jobs, and the faults by the comparator fault's 30 model_mc samples; that run
+missed the 30-minute aim, which sharing cores alone could not have met on the machine of the
+time: the rows took about 166 CPU-min (1242 s on 8 cores in the quiet run) and the fault's 30
+samples at about 2.5 min of CPU each at least 9 min more, about 31 min even if packed perfectly. Within model_mc the comparator sweep and
 the first trim deck run side by side on the free cores (spice_run.together), but 94% of a sample
 is its one offset10g transient.
 
@@ -675,7 +677,10 @@ corners. The clean-clone run of revision 1b6e2bb took 2777 s: about 70 s to buil
 tests, 2084 s of receiver rows and 621 s of faults, with the core's sign-off beside them (DRC
 251 s, core_irr 427 s, its fault 354 s). The trapezoidal rule at 1 ps seems to cost about what
 gear at 1 ps did: lo10g at ss, 85 C, 3.0 V took 263 s with it on the core's schematic and 270 s
-with gear on the extracted core, single runs that were not made side by side.
+with gear on the extracted core, single runs that were not made side by side. The clean-clone run
+of revision 349d788, the same rows and faults with no other work on the machine, took 1178 s:
+36 s for the 242 tests, 892 s of receiver rows and 246 s of faults, with the core's sign-off beside
+them (DRC 114 s, core_irr 188 s, its fault 149 s), and 132 CPU-min in all.
 
 7. Design failures
 ==================
@@ -929,8 +934,10 @@ this section were made on the first drawing of the core (clean-clone run of revi
 unless a run is named). With the retimer's shunt reference (clean-clone run of revision 1b6e2bb)
 model_gain reads 0.08, 0.01 and 0.99 dB at tt, slow_cold and fast_hot, irr_model 30.6 dB at the
 worst of 30 samples, offset_i -2.58 to 0.99 mV and offset_q -2.28 to 0.57 mV at 3 sigma, and
-blocker_0dbm 1.26 to 1.47 dB; the model's star capacitance follows the extraction (79 fF) and its
-tail current is the sum of the quad's emitter currents. At fast_hot the transistors gained 0.2 dB
+blocker_0dbm 1.26 to 1.47 dB; the model's star capacitance follows the extraction (79 fF there,
+80.1 fF on revision 349d788) and its tail current is the sum of the quad's emitter currents. On
+revision 349d788 (clean-clone run) model_gain reads 0.08, 0.00 and 0.99 dB, irr_model 30.8 dB and
+the offsets -2.55 to 0.93 mV (I) and -2.40 to 1.00 mV (Q). At fast_hot the transistors gained 0.2 dB
 from the larger hot drive (chain8g, 14.08 against 13.86 dB before the reference), while the
 model's gain stayed at 13.08 dB, so model_gain stands 0.01 dB inside its limit there. No run has
 yet traced which of the model's terms misses the drive. chain8g still integrates with gear at 1 ps, which reads the

@@ -60,33 +60,37 @@ change of LO frequency once the new clock has settled.
 The core (retimer and mixer) is drawn and extracted, and every RF row runs on the extracted core
 with the other blocks as schematics. Every wire and via array that carries DC stays within the
 kit's current limits, as far as the layout script's tables see, and no RF or LO path adds more than
-1 ohm of series resistance (doc/design_notes.rst, section 4). The retimer's gate tails take their
-base from a Delta V_BE shunt reference, so the LO drive grows with absolute temperature and the
-gain holds on a hot die at the lowest supplies. The RF benches integrate with the trapezoidal rule
-at 1 ps, at which halving the step moves no RF figure by more than 0.011 dB. The table below gives
-the worst figure over the corners of each row, from the clean-clone run of `.ci/run` (`make
-test`) on revision 1b6e2bb, beside the redrawn core's before the shunt reference (revision 8544325,
-gear at 1 ps). Power is a typical-corner row, and the rows ending in _hot and _cold_hv run each
-process at 85 C, 3.0 V and 1.08 V, or at -40 C, 3.6 V and 1.32 V.
+1 ohm of series resistance (doc/design_notes.rst, section 4). The script also checks the shapes it
+has written: every via cut lies inside both its metals by the kit's least enclosure, and the
+TopMetal2 straps keep the kit's 5 um beside a line wider than 5 um, two rules that the kit's DRC
+deck does not flag as `signoff run` applies it (datasheet, section 9). The retimer's gate tails
+take their base from a Delta V_BE shunt reference, so the LO drive grows with absolute temperature
+and the gain holds on a hot die at the lowest supplies. The RF benches integrate with the
+trapezoidal rule at 1 ps, at which halving the step moves no RF figure by more than 0.011 dB. The
+table below gives the worst figure over the corners of each row, from the clean-clone run of
+`.ci/run` (`make test`) on revision 349d788, beside revision 1b6e2bb's, whose core had 90 TopVia1
+cuts off Metal5 and its VSS straps 3 um nearer the VCC straps. Power is a typical-corner row, and
+the rows ending in _hot and _cold_hv run each process at 85 C, 3.0 V and 1.08 V, or at -40 C,
+3.6 V and 1.32 V.
 
-| Row | Limit | 8544325, worst | 1b6e2bb, worst | Where (1b6e2bb) |
+| Row | Limit | 1b6e2bb, worst | 349d788, worst | Where (349d788) |
 |---|---|---|---|---|
-| gain_5g | at least 12 dB | 14.49 dB | 14.62 dB | lo5g, slow_cold |
-| gain_10g | at least 12 dB | 13.14 dB | 13.13 dB | lo10g, slow_cold |
-| gain_5g_hot | at least 12 dB | not run | 14.59 dB | lo5g, ss at 85 C, 3.0 V |
-| gain_10g_hot | at least 12 dB | 10.68 dB (ss at 85 C, 3.0 V, run outside sign-off) | 13.16 dB | lo10g, ss at 85 C, 3.0 V |
-| blocker_loss | at most 1 dB | 0.44 dB | 0.35 dB | lo8g, slow_cold |
-| blocker_loss_hot | at most 1 dB | not run | 0.40 dB | lo8g, ff at 85 C, 3.0 V |
-| s11 | at most -7 dB | -9.29 dB | -9.31 dB | lo8g, slow_cold |
-| s11_hot | at most -7 dB | not run | -9.24 dB | lo8g, ss at 85 C, 3.0 V |
-| irr | at least 30 dB | 50.8 dB | 42.0 dB | lo10g, tt |
-| power | at most 260 mW | 218.6 mW | 223.3 mW | lo10g, tt |
+| gain_5g | at least 12 dB | 14.62 dB | 14.62 dB | lo5g, slow_cold |
+| gain_10g | at least 12 dB | 13.13 dB | 13.14 dB | lo10g, slow_cold |
+| gain_5g_hot | at least 12 dB | 14.59 dB | 14.59 dB | lo5g, ss at 85 C, 3.0 V |
+| gain_10g_hot | at least 12 dB | 13.16 dB | 13.16 dB | lo10g, ss at 85 C, 3.0 V |
+| blocker_loss | at most 1 dB | 0.35 dB | 0.35 dB | lo8g, slow_cold |
+| blocker_loss_hot | at most 1 dB | 0.40 dB | 0.42 dB | lo8g, ff at 85 C, 3.0 V |
+| s11 | at most -7 dB | -9.31 dB | -9.30 dB | lo8g, slow_cold |
+| s11_hot | at most -7 dB | -9.24 dB | -9.22 dB | lo8g, ss at 85 C, 3.0 V |
+| irr | at least 30 dB | 42.0 dB | 41.9 dB | lo10g, tt |
+| power | at most 260 mW | 223.3 mW | 223.3 mW | lo10g, tt |
 | vce_max | at most 1.5 V | 1.343 V | 1.343 V | lo10g, slow_cold, xlo_buffer.xqh2n |
 | vce_max_blocker | at most 1.5 V | 1.343 V | 1.343 V | lo8g, slow_cold, xlo_buffer.xqh2n |
-| vce_max_cold_hv | at most 1.5 V | not run | 1.454 V | lo10g, ss at -40 C, 3.6 V, xlo_buffer.xqh2n |
-| function_tt, function | at most 10 deg | 0.27 deg | 0.15 deg, 0.68 deg | lo8g, tt and slow_cold |
-| core_irr | at least 30 dB | 57.3 dB | 67.1 dB | core10g, slow_cold (signoff/core.toml) |
-| calibration | at most 6 mV | 2.00 mV | 2.74 mV | cal, fast_hot, seed 2 of 3 |
+| vce_max_cold_hv | at most 1.5 V | 1.454 V | 1.454 V | lo10g, ss at -40 C, 3.6 V, xlo_buffer.xqh2n |
+| function_tt, function | at most 10 deg | 0.15 deg, 0.68 deg | 0.19 deg, 0.61 deg | lo8g, tt and slow_cold |
+| core_irr | at least 30 dB | 67.1 dB | 65.2 dB | core10g, slow_cold (signoff/core.toml) |
+| calibration | at most 6 mV | 2.74 mV | 2.79 mV | cal, fast_hot, seed 2 of 3 |
 | cal_ripple (project row) | at most 1 mV | 0.36 mV | 0.36 mV | ripple5g, fast_hot |
 | bba_pm_dm, bba_pm_cm | at least 45 deg | 81.1, 82.3 deg | 81.1, 82.3 deg | bba_loop, fast_hot, holds no core |
 | nf (stretch) | at most 10 dB | 22.6 to 24.7 dB, an estimate | 22.6 to 24.7 dB, an estimate | noise, fast_hot worst (23.8 dB at tt), mixer schematic |
@@ -97,13 +101,13 @@ own benches (model at the three corners, model_mc at 30 samples at tt, logic and
 same two clean-clone runs. The model's transistor reference (chain8g) still integrates with gear
 at 1 ps.
 
-| Row | Limit | 8544325 | 1b6e2bb | Where (1b6e2bb) |
+| Row | Limit | 1b6e2bb | 349d788 | Where (349d788) |
 |---|---|---|---|---|
-| model_gain | at most 1 dB | 0.77 dB | 0.99 dB (model 13.08 dB, transistors 14.08 dB) | model, fast_hot; 0.08 and 0.01 dB at tt and slow_cold |
-| irr_model | at least 25 dB | 30.0 dB, worst of 30 samples | 30.6 dB, worst of 30 samples | model_mc, tt, sample 12 |
-| offset_i, offset_q | within 6 mV at 3 sigma | -2.08 to 0.61 mV, -2.53 to 0.95 mV | -2.58 to 0.99 mV, -2.28 to 0.57 mV | model_mc, tt |
-| untrimmed_i, untrimmed_q (reported) | | -74.4 to 88.8 mV, -91.4 to 84.3 mV at 3 sigma | -89.2 to 98.5 mV, -88.8 to 89.4 mV at 3 sigma | model_mc, tt |
-| blocker_0dbm (stretch) | at most 1 dB | 1.27 to 1.47 dB | 1.26 to 1.47 dB | model |
+| model_gain | at most 1 dB | 0.99 dB (model 13.08 dB, transistors 14.08 dB) | 0.99 dB (model 13.08 dB, transistors 14.07 dB) | model, fast_hot; 0.08 and 0.00 dB at tt and slow_cold |
+| irr_model | at least 25 dB | 30.6 dB, worst of 30 samples | 30.8 dB, worst of 30 samples | model_mc, tt, sample 12 |
+| offset_i, offset_q | within 6 mV at 3 sigma | -2.58 to 0.99 mV, -2.28 to 0.57 mV | -2.55 to 0.93 mV, -2.40 to 1.00 mV | model_mc, tt |
+| untrimmed_i, untrimmed_q (reported) |  | -89.2 to 98.5 mV, -88.8 to 89.4 mV at 3 sigma | -90.1 to 98.5 mV, -89.8 to 92.8 mV at 3 sigma | model_mc, tt |
+| blocker_0dbm (stretch) | at most 1 dB | 1.26 to 1.47 dB | 1.26 to 1.47 dB | model |
 | cal_time | at most 5 us | 0.36 us | 0.36 us | logic |
 | logic_bench, logic_reset | no failure, no unknown output | 0, 0 | 0, 0 | logic |
 | flow_routed | no violation | 0 | 0 | flow |
@@ -144,16 +148,15 @@ under $PDK_ROOT, KLayout with its Python module ($PYTHON_EXE), Magic and Netgen,
 and Yosys with the stock OpenROAD flow scripts at $FLOW_HOME, Python 3 with numpy, matplotlib,
 docutils and pytest, and `signoff`, the sign-off command of this workplace. Only SIGNOFF PASS, the
 last line of `signoff run`, is signed off. The whole `.ci/run` on a clean clone with an empty
-environment and HOME took 2777 s of wall time on 8 cores (revision 1b6e2bb), and both
-signoff/divqn.toml and signoff/core.toml ended SIGNOFF PASS. Of that, the build and the project's
-239 tests took about 70 s, the receiver's rows 2084 s and its three planted faults 621 s, with the
-core's whole sign-off beside them (DRC 251 s, core_irr 427 s, its fault 354 s). signoff shares its
-jobs evenly among the faults, so the receiver's sign-off runs with 16 jobs on the 8 cores, which
-gives the comparator fault's rerun of model_mc at 30 samples five jobs instead of two. The
-30-minute aim is missed, by more than on revision 8544325 (2288 s, rows 1523 s), because the rows
-on a hot die at 3.0 V and on a cold die at 3.6 V add twelve RF runs to the nine of the sign-off
-corners. Even before them the rows took about 166 CPU-min and the comparator fault's 30 samples
-at about 2.5 min of CPU each at least 9 min more, about 31 min packed perfectly.
+environment and HOME took 1178 s of wall time on 8 cores (revision 349d788), with no other work on
+the machine, and both signoff/divqn.toml and signoff/core.toml ended SIGNOFF PASS. Of that, the
+project's 242 tests took 36 s, the receiver's rows 892 s and its three planted faults 246 s, with
+the core's whole sign-off beside them (DRC 114 s, core_irr 188 s, its fault 149 s); the run used
+132 CPU-min in all. signoff shares its jobs evenly among the faults, so the receiver's sign-off
+runs with 16 jobs on the 8 cores, which gives the comparator fault's rerun of model_mc at 30
+samples five jobs instead of two. The same rows and faults took 2777 s on revision 1b6e2bb (rows
+2084 s, faults 621 s); no run here measured what else that machine was doing, so the 30-minute
+aim is met by this run and not shown to hold on a loaded machine.
 
 ## 5 Files
 
