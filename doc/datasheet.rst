@@ -243,11 +243,10 @@ rules there. Its TV1.c is an enclosed check, which passes a TopVia1 cut that cro
 Metal5, and its TM2.bR, the 5 um space beside a TopMetal2 line wider than 5 um over a run of more
 than 50 um, finds no pair where two 6 um straps stand 2 um apart for 138 um. Both gave 0 errors
 on the core of revision fb2c936, on which the layout script's present checks find 90 such cuts and
-the two pairs.
-Those checks therefore stand in for the two rules: every cut of every via level is tested against
-the kit's least enclosure on all sides (V1.c, Vn.c, Mn.c, TV1.c, TV1.d, TV2.c, TV2.d), and the
-TopMetal2 wide-line space is measured on the written shapes. The wider enclosure on two opposite
-sides of a Via1 to Via4 cut is left to the kit's deck.
+the two pairs. Those checks therefore stand in for the two rules: every cut of every via level is
+tested against the kit's least enclosure on all sides (V1.c, Vn.c, Mn.c, TV1.c, TV1.d, TV2.c,
+TV2.d), and the TopMetal2 wide-line space is measured on the written shapes. The wider enclosure
+on two opposite sides of a Via1 to Via4 cut is left to the kit's deck.
 
 Records too long for CI use `make` targets outside sign-off. These are the LO sweep of section 6,
 the 30-sample running-offset run on the extracted core and on its schematic (`make offset10g`,
