@@ -872,6 +872,12 @@ The failures met in this first cut are listed below with their cause and fix.
     the diode converged or not by chance, so the fault lay in the whole receiver's operating point
     rather than in the reference. The RF decks now set rshunt to 1e12 ohm (1 pS from every node to
     ground), with which every variant tried converged.
+46. The core broke two kit rules that the sign-off DRC passed (datasheet, section 9). The star's
+    TopVia1 pads were stacks that skipped their Metal5 plate, so 58 of their cuts crossed the
+    edge of the Metal5 below and 32 missed it (TV1.c), and the 6 um VCC and VSS TopMetal2 straps
+    stood 2 um apart over 138 um (TM2.bR asks for 5 um). The pads now draw their Metal5, the VSS
+    straps stand 5 um outside VCC, and the layout script checks cut enclosure and the wide-line
+    space on its written shapes.
 
 8. Block figures
 ================

@@ -1300,14 +1300,14 @@ def written(layout, cell, layer):
 def unlanded(layout, cell):
     """Cuts of the written cell that the metals below and above do not enclose by their enclosures."""
     found = []
+    plates = {metal: written(layout, cell, layer).merged() for metal, layer in METALS.items()}
     for via, layer in VIAS.items():
         cuts = written(layout, cell, layer)
         for metal, enclosure in zip([via, via + 1], ENCLOSED[via]):
-            plate = written(layout, cell, METALS[metal]).merged()
             grown = db.Region([polygon.bbox().enlarged(round(enclosure * 1000), round(enclosure * 1000))
                                for polygon in cuts.each()])
             grown.merged_semantics = False
-            missed = grown.not_inside(plate)
+            missed = grown.not_inside(plates[metal])
             if not missed.is_empty():
                 centre = missed.bbox().center()
                 found.append(f"{VIA_NAMES[via]}: {missed.count()} cuts without {enclosure:g} um of {NAMES[metal]} "

@@ -12,7 +12,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PYTHON = os.environ.get("PYTHON_EXE") or shutil.which("python3")
 CASES = ROOT / "tests" / "cases" / "layout"
-PATCH = CASES / "narrow_star.patch"
 
 
 def tree(tmp_path):
@@ -69,21 +68,19 @@ def test_drawn_core_meets_both_tables(tmp_path):
     assert found["RF to right quad"] > found["RF to left quad"]
 
 
-def test_narrowed_star_fails(tmp_path):
-    folder = tree(tmp_path)
-    applied = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=folder, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    result = draw(folder)
-    assert result.returncode == 1
-    assert "error: emitter tail half collector" in result.stderr
-    assert "UNDER LIMIT" in result.stdout
-
-
 def patched(tmp_path, name):
+    """The layout script drawn from a copy with one planted patch of tests/cases/layout applied."""
     folder = tree(tmp_path)
     applied = subprocess.run(["patch", "-p1", "-i", str(CASES / name)], cwd=folder, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     return draw(folder)
+
+
+def test_narrowed_star_fails(tmp_path):
+    result = patched(tmp_path, "narrow_star.patch")
+    assert result.returncode == 1
+    assert "error: emitter tail half collector" in result.stderr
+    assert "UNDER LIMIT" in result.stdout
 
 
 def test_unlanded_star_cuts_fail(tmp_path):
